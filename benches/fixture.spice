@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------------
 * fixture.spice  bench sources, bias reference and ADC load
 * ---------------------------------------------------------------------------
-* The deck supplies the voltage sources on vdd, inp_src, inn_src, vref_src,
-* range_src and track, and the current iref of the bias reference.
+* The deck supplies the voltage sources on vdd, vdd_ref, inp_src, inn_src,
+* vref_src, range_src and track, and the current iref out of pref. The bias
+* reference has its own supply vdd_ref, so i(vdd) is the amplifier's alone.
 
 .include ../spice/ina.spice
 
@@ -14,8 +15,8 @@ rrange  range_src range  100
 
 * bias reference
 * A PMOS mirror delivers IBIAS, so the pin can never rise above VDD.
-xmref   pref  pref  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmout   ibias pref  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmref   pref  pref  vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmout   ibias pref  vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rsource ibias 0     10Meg
 
 * device under test
