@@ -1,0 +1,51 @@
+budge-proof gain bench
+* ---------------------------------------------------------------------------
+* gain.sp  end-point gain error in both ranges
+* ---------------------------------------------------------------------------
+
+.include fixture.spice
+
+.param vcm=0.9
+
+* supplies and inputs
+vdd       vdd       0        {vdd}
+vdd_ref   vdd_ref   0        {vdd}
+vcommon   common    0        {vcm}
+vinp      inp_src   common   0
+vinn      inn_src   common   0
+vvref     vref_src  0        0.9
+vrange    range_src 0        {vdd}
+vtrack    track     0        1
+iref      pref      0        10u
+
+.control
+set num_threads = 1
+save out inp inn
+
+* gain 100, +-5 mV
+alter vinp dc = 2.5m
+alter vinn dc = -2.5m
+op
+set high = $curplot
+alter vinp dc = -2.5m
+alter vinn dc = 2.5m
+op
+let slope = ({$high}.v(out) - v(out)) / ({$high}.v(inp) - {$high}.v(inn) - v(inp) + v(inn))
+let err_g100_pct = 100 * (slope / 100 - 1)
+print err_g100_pct
+
+* gain 10, +-50 mV
+alter vrange dc = 0
+alter vinp dc = 25m
+alter vinn dc = -25m
+op
+set high = $curplot
+alter vinp dc = -25m
+alter vinn dc = 25m
+op
+let slope = ({$high}.v(out) - v(out)) / ({$high}.v(inp) - {$high}.v(inn) - v(inp) + v(inn))
+let err_g10_pct = 100 * (slope / 10 - 1)
+print err_g10_pct
+.endc
+
+.end

@@ -1,0 +1,27 @@
+* ---------------------------------------------------------------------------
+* ina_probe_swapped.spice  probe copy with A2 inputs swapped
+* ---------------------------------------------------------------------------
+
+.subckt ina_probe VDD VSS INP INN VREF RANGE IBIAS OUT
+
+* bias
+xbias  VDD VSS IBIAS VBN VBNC VBP VBPC VBP2 bias_bank
+
+* gain stage
+xa1    VDD VSS INP FB1 A1_OUT VBN VBNC VBP VBPC VBP2 ota
+xa2    VDD VSS FB2 INN A2_OUT VBN VBNC VBP VBPC VBP2 ota
+xgain  VDD VSS OUT1 OUT2 FB1 FB2 RANGE gain_select
+
+* difference amplifier
+xdiff  VSS OUT1 OUT2 VREF SUMP SUMN OUT diff_network
+xa3    VDD VSS SUMP SUMN A3_OUT VBN VBNC VBP VBPC VBP2 ota_a3
+
+* loop probes
+vprobe1 OUT1 A1_OUT dc 0 ac 0
+iprobe1 VSS  A1_OUT dc 0 ac 0
+vprobe2 OUT2 A2_OUT dc 0 ac 0
+iprobe2 VSS  A2_OUT dc 0 ac 0
+vprobe3 OUT  A3_OUT dc 0 ac 0
+iprobe3 VSS  A3_OUT dc 0 ac 0
+
+.ends ina_probe
