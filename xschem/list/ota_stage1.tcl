@@ -8,13 +8,13 @@ cell ota_stage1 {VDD VSS INP INN S1 VBN VBNC VBP VBPC}
 fet {MTC[7:0]} nfet_01v8 TAIL VBNC TX VSS 10 1 "unit cascode"
 fet {MTL[7:0]} nfet_01v8 TX VBN VSS VSS 20 2 "unit 5 uA, Vdsat under 0.09 V for A3 low input"
 
-# input pair, four 100 um2 units a side
+# input pair, four 100 um2 units a side, 20 uA
 # INP sits on the S1 side so that OUT follows it through the inverting stage 2.
-fet {MIN[3:0]} nfet_01v8_lvt F1 INN TAIL VSS 25 4 "IC 0.5, gm/ID 20, 400 um2 a side, 0.39 mV sigma"
+fet {MIN[3:0]} nfet_01v8_lvt F1 INN TAIL VSS 25 4 "5 uA a unit, gm/ID 20, 400 um2 a side, 0.39 mV sigma"
 fet {MIP[3:0]} nfet_01v8_lvt F2 INP TAIL VSS 25 4 "as MIN"
 
-# PMOS sources, five units a side
-fet {MPL1[4:0]} pfet_01v8 F1 VBP VDD VDD 8 8 "unit, Vov 0.3 V keeps gm_p/gm_1 near 0.4"
+# PMOS sources, five units a side, 5 uA folds
+fet {MPL1[4:0]} pfet_01v8 F1 VBP VDD VDD 8 8 "unit, Vov 0.3 V keeps gm_p/gm_1 near 0.33"
 fet {MPL2[4:0]} pfet_01v8 F2 VBP VDD VDD 8 8 "as MPL1"
 
 # PMOS cascodes

@@ -12,7 +12,7 @@ fet {MP[19:0]} pfet_01v8 OUT VBP2 VDD VDD 10 1 "bank's stage-2 unit, Vdsat under
 
 # Miller branches
 res RZ1 S1 Z1 VSS 1 10 "3.6k, zero near 60 MHz adds phase at crossover"
-mim CC1 Z1 OUT 32 32 "1.8 pF, GBW near 24 MHz at tt"
+mim CC1 Z1 OUT 32 32 "2 pF, sets GBW for the G = 100 bandwidth at ss_hot"
 res RZ2 S1 Z2 VSS 1 10 "as RZ1"
 mim CC2 Z2 CX 32 32 "as CC1, strapped per instance"
 
