@@ -88,4 +88,12 @@ test ina_probe-1.3 {the copy holds probes at all three op-amp outputs} -body {
   lsort [lsearch -all -inline [dict keys $elements] vprobe*]
 } -result {vprobe1 vprobe2 vprobe3}
 
+test ina_probe-1.4 {a missing probe copy is an error} -body {
+  compareWithIna [file join $root tests cases no_such_file.spice]
+} -returnCodes error -match glob -result {couldn't open*}
+
+test ina_probe-1.5 {a file without the probe subcircuit is an error} -body {
+  compareWithIna [file join $root spice ota.spice]
+} -returnCodes error -result "no subcircuit ina_probe in [file join $root spice ota.spice]"
+
 cleanupTests
