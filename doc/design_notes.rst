@@ -50,3 +50,29 @@ nodes too low for the cascode and stage 2 at 1.62 V.
 The reference now makes the cascode the diode and drops VBP below VBPC
 through RP (70 kOhm, 0.35 V). The unit's V_SD is 0.58 V at tt and the
 folding nodes sit at 1.08 to 1.38 V across the corners.
+
+4. Noise of 57 nV/rtHz at 10 kHz
+--------------------------------
+
+With the 2/2 um load units of note 2 the noise bench read 57.3 nV/rtHz at
+tt, 54.6 at ss_cold and 55.8 at ff_hot, against 50. At tt 82 % of the output
+noise power was flicker noise of the mirror load units (MLL1, MLL2) of A1
+and A2. A larger load would bring the mirror pole of note 2 back into the
+loop.
+
+The input pair now runs 20 uA a side from eight tail units, with five PMOS
+units a side, so that the load's noise falls as (gm_n/gm_1) squared. The
+noise bench reads 47.4 nV/rtHz at tt and 49.5 at ss_hot (the CI run on the
+schematic). The supply current rose to 453 uA.
+
+5. Gain-100 bandwidth of 142 kHz at ss_hot
+------------------------------------------
+
+The Miller capacitor was first raised to 2.45 pF (35/35 um) to hold the
+gain-bandwidth after the pair current rose. The bandwidth bench then read
+142 kHz at ss_hot against 150, because that corner also takes the high MIM
+capacitance. A3's and the common-mode loop had margin to spare (70 deg at
+tt).
+
+The capacitor is now 2.05 pF (32/32 um). The bench reads 164 kHz at ss_hot
+and the stability bench 62.4 deg at ff_hot.
