@@ -8,6 +8,8 @@ cell ota_stage2 {VDD VSS S1 OUT VBP2 CX}
 fet {MN[3:0]} nfet_01v8 OUT S1 VSS VSS 5 0.5 "25 uA each, gm/ID 12"
 
 # current source, 20 units of 5 uA
+# The one mirror output without a cascode, because A3 must reach 1.4 V from
+# a 1.62 V supply.
 fet {MP[19:0]} pfet_01v8 OUT VBP2 VDD VDD 10 1 "bank's stage-2 unit, Vdsat under 0.14 V"
 
 # Miller branches
