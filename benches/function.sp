@@ -41,6 +41,7 @@ vtrack  track     0  pwl(0 1 {hold1} 1 {hold1+1n} 0 {track2} 0 {track2+1n} 1
 .tran 10n {hold4+2u} 0 50n
 
 .control
+set num_threads = 1
 save samp track inp_src inn_src out
 run
 

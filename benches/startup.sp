@@ -25,6 +25,7 @@ vtrack  track     0  1
 .tran 10n 30u 0 50n
 
 .control
+set num_threads = 1
 save out vref inp_src inn_src xdut.vbnc
 run
 
