@@ -2,8 +2,8 @@ budge-proof stability bench
 * ---------------------------------------------------------------------------
 * stability.sp  loop phase margins by Tian's two-injection probe
 * ---------------------------------------------------------------------------
-* The amplifier is the probe copy in ina_probe.spice, in the same harness
-* as the plain ina of fixture.spice.
+* The amplifier is the probe copy in ina_probe.spice. Sources, bias reference
+* and ADC load repeat fixture.spice, which instantiates the plain ina.
 
 .include ina_probe.spice
 
@@ -19,10 +19,25 @@ vrange  range_src 0  {vdd}
 vtrack  track     0  1
 iref    pref      0  10u
 
-.include harness.spice
+* source impedances
+rinp    inp_src   inp    1k
+rinn    inn_src   inn    1k
+rvref   vref_src  vref   50
+rrange  range_src range  100
+
+* bias reference
+xmref   pref  pref  vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmout   ibias pref  vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rsource ibias 0     10Meg
 
 * device under test
 xdut vdd 0 inp inn vref range ibias out ina_probe
+
+* ADC input, switch on
+croute  out    0      2p
+bboot   sgate  0      v = v(track) * (v(out) + v(vdd))
+xswitch samp   sgate  out 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcsamp  samp   0      sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 .control
 set num_threads = 1
