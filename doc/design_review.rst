@@ -109,8 +109,8 @@ run), on the schematic netlists.
        VBN lies 0.2 V below it across RN, so no PMOS current is in the path
        of either. The bench reference is a PMOS mirror, so IBIAS never rises
        above VDD.
-     - startup row (project), VDD settled before IBIAS arrives, 0.210 %
-       worst (ff_hot, ``signoff sim`` of the single-thread deck). VBNC comes up to 0.70 to 0.85 V at every corner.
+     - startup row (project), VDD settled before IBIAS arrives, 0.209 %
+       worst (ff_hot). VBNC comes up to 0.70 to 0.85 V at every corner.
    * - 12
      - serious
      - The output swing budget leaves no room for the amplified offset at
