@@ -55,8 +55,9 @@ The pins of ina are listed in the table below.
 ## 3. Results
 
 The figures below come from `signoff run signoff/ina.toml` on commit
-7e3256f (the CI run). A later CI run of this change, with the decks
-set to one ngspice thread, gave the same figures, on the schematic netlists with estimated wire loads.
+7e3256f (the CI run), on the schematic netlists with estimated wire loads.
+A later CI run, with every deck set to one ngspice thread, gave the same
+figures.
 No block is drawn yet, so no figure comes from an extracted layout and none
 from a model. Each row is judged at the five corners of the locked limits
 (tt 1.8 V 27 C, ss 1.62 V -40 and 85 C, ff 1.98 V -40 and 85 C), at input
