@@ -90,6 +90,9 @@ foreach range g100 g10
     let loop_phase = 180/pi*cph(loop_gain)
 
     * margin at the first and last 0 dB crossings
+    * A failed meas keeps the previous loop's value, so clear both first and
+    * let an unmeasured loop void the run.
+    unlet phase_first phase_last
     meas ac phase_first find loop_phase when loop_db=0 fall=1
     meas ac phase_last find loop_phase when loop_db=0 fall=last
     let margin = 180 + min(phase_first, phase_last)
