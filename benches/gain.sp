@@ -18,9 +18,22 @@ vrange    range_src 0        {vdd}
 vtrack    track     0        1
 iref      pref      0        10u
 
+* op-amp replicas for tail headroom at the lowest inputs
+.include replicas.spice
+xrep_a1 vdd xdut.xa1.xstage1.tail xdut.xa1.xstage1.tx xdut.xa1.xstage1.f1 xdut.xa1.xstage1.f2
++ xdut.xa1.xstage1.d1 xdut.xa1.s1 xdut.xa1.xstage1.y1 xdut.xa1.xstage1.y2 inp xdut.fb1 xdut.out1
++ xdut.vbn xdut.vbnc xdut.vblc xdut.vbp xdut.vbpc xdut.vbp2 rep_ota
+xrep_a3 vdd xdut.xa3.xstage1.tail xdut.xa3.xstage1.tx xdut.xa3.xstage1.f1 xdut.xa3.xstage1.f2
++ xdut.xa3.xstage1.d1 xdut.xa3.s1 xdut.xa3.xstage1.y1 xdut.xa3.xstage1.y2 xdut.sump xdut.sumn out
++ xdut.vbn xdut.vbnc xdut.vblc xdut.vbp xdut.vbpc xdut.vbp2 rep_ota
+
 .control
 set num_threads = 1
 save out inp inn
++ xrep_a1.xtail.dd xrep_a1.xtail.ss xrep_a1.xtailc.dd xrep_a1.xtailc.ss
++ xrep_a3.xtail.dd xrep_a3.xtail.ss xrep_a3.xtailc.dd xrep_a3.xtailc.ss
++ @m.xrep_a1.xtail.xd.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep_a1.xtailc.xd.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xrep_a3.xtail.xd.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep_a3.xtailc.xd.msky130_fd_pr__nfet_01v8[vdsat]
 
 * gain 100, +-5 mV
 alter vinp dc = 2.5m
@@ -46,6 +59,14 @@ op
 let slope = ({$high}.v(out) - v(out)) / ({$high}.v(inp) - {$high}.v(inn) - v(inp) + v(inn))
 let err_g10_pct = 100 * (slope / 10 - 1)
 print err_g10_pct
+
+* tails at -FS, gain 10, where A1 and A3 see their lowest inputs
+foreach amp a1 a3
+  set r = xrep_{$amp}
+  let sat_{$amp}_tail_mv = 1e3 * (v({$r}.xtail.dd) - v({$r}.xtail.ss) - @m.{$r}.xtail.xd.msky130_fd_pr__nfet_01v8[vdsat])
+  let sat_{$amp}_tail_casc_mv = 1e3 * (v({$r}.xtailc.dd) - v({$r}.xtailc.ss) - @m.{$r}.xtailc.xd.msky130_fd_pr__nfet_01v8[vdsat])
+  print sat_{$amp}_tail_mv sat_{$amp}_tail_casc_mv
+end
 .endc
 
 .end

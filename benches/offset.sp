@@ -1,6 +1,6 @@
 budge-proof offset bench
 * ---------------------------------------------------------------------------
-* offset.sp  input-referred offset and input-pair headroom
+* offset.sp  input-referred offset and saturation margins
 * ---------------------------------------------------------------------------
 
 .include fixture.spice
@@ -17,31 +17,32 @@ vrange    range_src 0  {vdd}
 vtrack    track     0  1
 iref      pref      0  10u
 
-* input-pair replicas
-* ngspice cannot read an operating-point parameter of a device whose name
-* holds a bracket, as the pair units (xmip[0] etc.) do. Each replica copies
-* the terminal voltages of one side of a pair through unity VCVSs. Its large
-* mult cancels its own mismatch draw, and its w and l must track ota_stage1.
-.subckt pair_replica drain1 gate1 drain2 gate2 tail
-edrain1  d1  0  drain1  0  1
-egate1   g1  0  gate1   0  1
-edrain2  d2  0  drain2  0  1
-egate2   g2  0  gate2   0  1
-etail    s   0  tail    0  1
-xside1   d1  g1  s  0  sky130_fd_pr__nfet_01v8_lvt w=25 l=4 mult=1e6
-xside2   d2  g2  s  0  sky130_fd_pr__nfet_01v8_lvt w=25 l=4 mult=1e6
-.ends pair_replica
+.include replicas.spice
 
-xreplica1 xdut.xa1.xstage1.f1 xdut.fb1  xdut.xa1.xstage1.f2 inp       xdut.xa1.xstage1.tail pair_replica
-xreplica2 xdut.xa2.xstage1.f1 xdut.fb2  xdut.xa2.xstage1.f2 inn       xdut.xa2.xstage1.tail pair_replica
-xreplica3 xdut.xa3.xstage1.f1 xdut.sumn xdut.xa3.xstage1.f2 xdut.sump xdut.xa3.xstage1.tail pair_replica
+xrep_a1 vdd xdut.xa1.xstage1.tail xdut.xa1.xstage1.tx xdut.xa1.xstage1.f1 xdut.xa1.xstage1.f2
++ xdut.xa1.xstage1.d1 xdut.xa1.s1 xdut.xa1.xstage1.y1 xdut.xa1.xstage1.y2 inp xdut.fb1 xdut.out1
++ xdut.vbn xdut.vbnc xdut.vblc xdut.vbp xdut.vbpc xdut.vbp2 rep_ota
+xrep_a2 vdd xdut.xa2.xstage1.tail xdut.xa2.xstage1.tx xdut.xa2.xstage1.f1 xdut.xa2.xstage1.f2
++ xdut.xa2.xstage1.d1 xdut.xa2.s1 xdut.xa2.xstage1.y1 xdut.xa2.xstage1.y2 inn xdut.fb2 xdut.out2
++ xdut.vbn xdut.vbnc xdut.vblc xdut.vbp xdut.vbpc xdut.vbp2 rep_ota
+xrep_a3 vdd xdut.xa3.xstage1.tail xdut.xa3.xstage1.tx xdut.xa3.xstage1.f1 xdut.xa3.xstage1.f2
++ xdut.xa3.xstage1.d1 xdut.xa3.s1 xdut.xa3.xstage1.y1 xdut.xa3.xstage1.y2 xdut.sump xdut.sumn out
++ xdut.vbn xdut.vbnc xdut.vblc xdut.vbp xdut.vbpc xdut.vbp2 rep_ota
+
+* bias bank units
+xrep_bnc0 xdut.vbn    xdut.vbnc xdut.xbias.nx0 0   rep_n  w=10 l=1
+xrep_bnl0 xdut.xbias.nx0 xdut.vbn 0         0   rep_n  w=20 l=2
+xrep_bnc1 xdut.vbp    xdut.vbnc xdut.xbias.nx1 0   rep_n  w=10 l=1
+xrep_bnl1 xdut.xbias.nx1 xdut.vbn 0         0   rep_n  w=20 l=2
+xrep_bnc2 xdut.vbp2   xdut.vbnc xdut.xbias.nx2 0   rep_n  w=10 l=1
+xrep_bnl2 xdut.xbias.nx2 xdut.vbn 0         0   rep_n  w=20 l=2
+xrep_bpc0 xdut.vbpc   xdut.vbpc xdut.xbias.px0 vdd rep_pl w=20 l=0.5
+xrep_bpl0 xdut.xbias.px0 xdut.vbp vdd       vdd rep_p  w=24 l=6
+xrep_bpc3 xdut.vblc   xdut.vbpc xdut.xbias.px3 vdd rep_pl w=20 l=0.5
+xrep_bpl3 xdut.xbias.px3 xdut.vbp vdd       vdd rep_p  w=24 l=6
 
 .control
 set num_threads = 1
-save out vref
-+ xdut.xa1.xstage1.f1 xdut.xa1.xstage1.f2 xdut.xa1.xstage1.tail
-+ xdut.xa2.xstage1.f1 xdut.xa2.xstage1.f2 xdut.xa2.xstage1.tail
-+ xdut.xa3.xstage1.f1 xdut.xa3.xstage1.f2 xdut.xa3.xstage1.tail
 op
 
 * offset at gain 100
@@ -49,22 +50,59 @@ let vos_mv = 1e3 * (v(out) - v(vref)) / 100
 let vos_abs_uv = 1e3 * abs(vos_mv)
 print vos_mv vos_abs_uv
 
-* input-pair V_DS margin, worst side of the three op-amps
-let vdsat1 = @m.xreplica1.xside1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat2 = @m.xreplica1.xside2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat3 = @m.xreplica2.xside1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat4 = @m.xreplica2.xside2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat5 = @m.xreplica3.xside1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vdsat6 = @m.xreplica3.xside2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let margin = vector(6)
-let margin[0] = v(xdut.xa1.xstage1.f1) - v(xdut.xa1.xstage1.tail) - vdsat1
-let margin[1] = v(xdut.xa1.xstage1.f2) - v(xdut.xa1.xstage1.tail) - vdsat2
-let margin[2] = v(xdut.xa2.xstage1.f1) - v(xdut.xa2.xstage1.tail) - vdsat3
-let margin[3] = v(xdut.xa2.xstage1.f2) - v(xdut.xa2.xstage1.tail) - vdsat4
-let margin[4] = v(xdut.xa3.xstage1.f1) - v(xdut.xa3.xstage1.tail) - vdsat5
-let margin[5] = v(xdut.xa3.xstage1.f2) - v(xdut.xa3.xstage1.tail) - vdsat6
-let pair_vds_margin_mv = 1e3 * vecmin(margin)
-print pair_vds_margin_mv
+* saturation margin, V_DS - Vdsat, worst unit of each group
+let sat_pair_mv = 1e3
+let sat_tail_mv = 1e3
+let sat_tail_casc_mv = 1e3
+let sat_source_mv = 1e3
+let sat_source_casc_mv = 1e3
+let sat_load_mv = 1e3
+let sat_load_casc_mv = 1e3
+let sat_stage2_mv = 1e3
+foreach amp a1 a2 a3
+  set r = xrep_{$amp}
+  foreach side 1 2
+    let m = 1e3 * (v({$r}.xpair{$side}.dd) - v({$r}.xpair{$side}.ss) - @m.{$r}.xpair{$side}.xd.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let sat_pair_mv = min(sat_pair_mv, m)
+    let m = 1e3 * (v({$r}.xsrc{$side}.ss) - v({$r}.xsrc{$side}.dd) - @m.{$r}.xsrc{$side}.xd.msky130_fd_pr__pfet_01v8[vdsat])
+    let sat_source_mv = min(sat_source_mv, m)
+    let m = 1e3 * (v({$r}.xsrcc{$side}.ss) - v({$r}.xsrcc{$side}.dd) - @m.{$r}.xsrcc{$side}.xd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let sat_source_casc_mv = min(sat_source_casc_mv, m)
+    let m = 1e3 * (v({$r}.xload{$side}.dd) - v({$r}.xload{$side}.ss) - @m.{$r}.xload{$side}.xd.msky130_fd_pr__nfet_01v8[vdsat])
+    let sat_load_mv = min(sat_load_mv, m)
+    let m = 1e3 * (v({$r}.xloadc{$side}.dd) - v({$r}.xloadc{$side}.ss) - @m.{$r}.xloadc{$side}.xd.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let sat_load_casc_mv = min(sat_load_casc_mv, m)
+  end
+  let m = 1e3 * (v({$r}.xtail.dd) - v({$r}.xtail.ss) - @m.{$r}.xtail.xd.msky130_fd_pr__nfet_01v8[vdsat])
+  let sat_tail_mv = min(sat_tail_mv, m)
+  let m = 1e3 * (v({$r}.xtailc.dd) - v({$r}.xtailc.ss) - @m.{$r}.xtailc.xd.msky130_fd_pr__nfet_01v8[vdsat])
+  let sat_tail_casc_mv = min(sat_tail_casc_mv, m)
+  let m = 1e3 * (v({$r}.xcs.dd) - v({$r}.xcs.ss) - @m.{$r}.xcs.xd.msky130_fd_pr__nfet_01v8[vdsat])
+  let sat_stage2_mv = min(sat_stage2_mv, m)
+  let m = 1e3 * (v({$r}.xcsrc.ss) - v({$r}.xcsrc.dd) - @m.{$r}.xcsrc.xd.msky130_fd_pr__pfet_01v8[vdsat])
+  let sat_stage2_mv = min(sat_stage2_mv, m)
+end
+let sat_bank_mv = 1e3
+foreach r xrep_bnc0 xrep_bnl0 xrep_bnc1 xrep_bnl1 xrep_bnc2 xrep_bnl2
+  let m = 1e3 * (v({$r}.dd) - v({$r}.ss) - @m.{$r}.xd.msky130_fd_pr__nfet_01v8[vdsat])
+  let sat_bank_mv = min(sat_bank_mv, m)
+end
+foreach r xrep_bpl0 xrep_bpl3
+  let m = 1e3 * (v({$r}.ss) - v({$r}.dd) - @m.{$r}.xd.msky130_fd_pr__pfet_01v8[vdsat])
+  let sat_bank_mv = min(sat_bank_mv, m)
+end
+foreach r xrep_bpc0 xrep_bpc3
+  let m = 1e3 * (v({$r}.ss) - v({$r}.dd) - @m.{$r}.xd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let sat_bank_mv = min(sat_bank_mv, m)
+end
+print sat_pair_mv sat_tail_mv sat_tail_casc_mv sat_source_mv sat_source_casc_mv
+print sat_load_mv sat_load_casc_mv sat_stage2_mv sat_bank_mv
+
+* fold current into each load, two units a side
+let fold_a1_ua = 2e6 * @m.xrep_a1.xload2.xd.msky130_fd_pr__nfet_01v8[id]
+let fold_a2_ua = 2e6 * @m.xrep_a2.xload2.xd.msky130_fd_pr__nfet_01v8[id]
+let fold_a3_ua = 2e6 * @m.xrep_a3.xload2.xd.msky130_fd_pr__nfet_01v8[id]
+print fold_a1_ua fold_a2_ua fold_a3_ua
 .endc
 
 .end

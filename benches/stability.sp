@@ -52,7 +52,7 @@ set weight2 = ( 0  1  0  1  )
 set weight3 = ( 0  0  1  0  )
 
 foreach range g100 g10
-  unset pm_1 pm_2 pm_3 pm_4
+  unset pm_1 pm_2 pm_3 pm_4 gm_1 gm_2 gm_3 gm_4
   foreach k 1 2 3 4
     set loop = $loops[$k]
 
@@ -99,11 +99,20 @@ foreach range g100 g10
     let pm_{$loop}_{$range}_deg = margin
     print pm_{$loop}_{$range}_deg
     set pm_$k = $&margin
+
+    * gain margin where the phase first reaches -180 deg
+    unlet gain_at_180
+    meas ac gain_at_180 find loop_db when loop_phase=-180 cross=1
+    let gain_margin = -gain_at_180
+    let gm_{$loop}_{$range}_db = gain_margin
+    print gm_{$loop}_{$range}_db
+    set gm_$k = $&gain_margin
   end
 
   * worst loop, void if any loop went unmeasured
   let pm_{$range}_deg = min(min($pm_1, $pm_2), min($pm_3, $pm_4))
-  print pm_{$range}_deg
+  let gm_{$range}_db = min(min($gm_1, $gm_2), min($gm_3, $gm_4))
+  print pm_{$range}_deg gm_{$range}_db
 
   * gain 10 next
   alter vrange dc = 0

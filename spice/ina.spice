@@ -8,15 +8,15 @@
 .subckt ina VDD VSS INP INN VREF RANGE IBIAS OUT
 
 * bias
-xbias  VDD VSS IBIAS VBN VBNC VBP VBPC VBP2 bias_bank
+xbias  VDD VSS IBIAS VBN VBNC VBLC VBP VBPC VBP2 bias_bank
 
 * gain stage
-xa1    VDD VSS INP FB1 OUT1 VBN VBNC VBP VBPC VBP2 ota
-xa2    VDD VSS INN FB2 OUT2 VBN VBNC VBP VBPC VBP2 ota
+xa1    VDD VSS INP FB1 OUT1 VBN VBNC VBLC VBP VBPC VBP2 ota
+xa2    VDD VSS INN FB2 OUT2 VBN VBNC VBLC VBP VBPC VBP2 ota
 xgain  VDD VSS OUT1 OUT2 FB1 FB2 RANGE gain_select
 
 * difference amplifier
 xdiff  VSS OUT1 OUT2 VREF SUMP SUMN OUT diff_network
-xa3    VDD VSS SUMP SUMN OUT VBN VBNC VBP VBPC VBP2 ota_a3
+xa3    VDD VSS SUMP SUMN OUT VBN VBNC VBLC VBP VBPC VBP2 ota_a3
 
 .ends ina
