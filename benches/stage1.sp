@@ -1,13 +1,10 @@
 budge-proof first-stage bench
 * ---------------------------------------------------------------------------
-* stage1.sp  op-amp gain-bandwidth into the A1 load
+* stage1.sp  first-stage unity-gain frequency into the stage-2 load
 * ---------------------------------------------------------------------------
-* A1's op-amp alone, open loop, its first stage as drawn. A 1 GOhm and 1 F
-* servo closes the loop at DC only, so the AC response is the open loop.
-* The gain at 1 MHz, on the -20 dB/decade slope and below the nulling
-* zero, times 1 MHz gives gm1 over the Miller capacitor.
-
-.include ../spice/ota.spice
+* S1 drives the Miller capacitor of A1 and the four common-source gates of
+* ota_stage2, each to ground. A 1 kH choke holds S1 at its quiescent level
+* for the operating point and is open at the frequencies measured.
 
 .param vcm=0.9
 
@@ -22,26 +19,30 @@ xmout   ibias pref  vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1
 rsource ibias 0     10Meg
 xbias   vdd 0 ibias vbn vbnc vblc vbp vbpc vbp2 bias_bank
 
-* op-amp, open loop
-vin     in_src  common  dc 0 ac 1
+* first stage, differential drive through the bench source resistance
 vcommon common  0       {vcm}
-rin     in_src  inp     1k
-xota    vdd 0 inp inn out vbn vbnc vblc vbp vbpc vbp2 ota
-rservo  out     inn     1G
-cservo  inn     common  1
+vin     in_src  common  dc 0 ac 1
+rinp    in_src  inp     1k
+rinn    common  inn     1k
+xstage  vdd 0 inp inn s1 vbn vbnc vblc vbp vbpc ota_stage1
 
-* A1's load: half the gain string and the difference network, lead capacitor
-rload   out     common  33k
-cload   out     0       1.5p
+* stage-2 load
+xmiller s1     0  sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xcs0    0 s1 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcs1    0 s1 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcs2    0 s1 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcs3    0 s1 0 0  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+lhold   s1     quiet  1k
+vquiet  quiet  0      0.75
 
 .control
 set num_threads = 1
-save out inp
-ac dec 40 1k 100meg
-meas ac gain_1meg find vm(out) at=1meg
-meas ac drive_1meg find vm(inp) at=1meg
-let gbw_mhz = gain_1meg / drive_1meg
-print gbw_mhz
+save s1 inp
+ac dec 40 100k 1g
+let gain = vm(s1) / vm(inp)
+meas ac ugf_hz when gain=1 fall=1
+let ugf_mhz = ugf_hz / 1e6
+print ugf_mhz
 .endc
 
 .end

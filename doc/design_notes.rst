@@ -5,10 +5,11 @@
 Design notes
 ============
 
-Each note records one failure met while the first cut was built, the cause
-that was found and the change that removed it. Figures come from single
-op-amp or bias-bank decks on the schematic netlists at tt, 1.8 V, 27 C unless
-a note says otherwise.
+Each note records one failure met while the amplifier was built, the cause
+that was found and the change that removed it. Notes 1 to 5 come from the
+first cut, with figures from single op-amp or bias-bank decks on the
+schematic netlists at tt, 1.8 V, 27 C unless a note says otherwise. Notes 6
+to 11 come from the second step and name their runs.
 
 1. VBNC left floating
 ---------------------
@@ -76,3 +77,97 @@ tt).
 
 The capacitor is now 2.05 pF (32/32 um). The bench reads 164 kHz at ss_hot
 and the stability bench 62.4 deg at ff_hot.
+
+6. Phase margin of 39 deg with long load units
+----------------------------------------------
+
+The second step first gave the stage-1 mirror load two 5/10 um units a side
+under the new VBLC line, for the noise and offset of review case 11. The
+stability bench then read 38.8 deg for the common-mode loop and 43 deg for
+A3 at ff_hot (``signoff sim signoff/ina.toml stability --corner ff_hot
+--samples 0``, schematic). The 200 um2 of load gate on D1 put the mirror
+pole near 10 MHz, and its pole-zero doublet sat inside the loop bandwidth.
+With the first cut's pair size the margin was 42.7 deg, so the pair was not
+the cause.
+
+The load units are now 2/4 um. Their share of the offset and of the flicker
+noise falls as 1/L, so L is kept at 4 um and W is cut instead, which raises
+the mirror pole as 1/sqrt(W).
+
+7. Noise of 47 nV/rtHz with 3 um load units
+-------------------------------------------
+
+To move the doublet further, 2/3 um load units were tried. The noise bench
+read 47.2 nV/rtHz at ss_hot and the offset bench 0.621 mV sigma on 300
+samples at tt, both past the design targets of 45 nV/rtHz and 0.6 mV. The
+flicker noise of the load grows as 1/L squared.
+
+The load keeps L = 4 um (note 6), at 39.9 nV/rtHz and 0.572 mV.
+
+8. Common-mode loop with 5 dB of gain margin
+--------------------------------------------
+
+With a 7.2 kOhm nulling resistor the stability bench reported 75 to 100 deg
+of phase margin, but the loop gain of the common-mode loop stayed within
+2 dB of 0 dB from 18 to 60 MHz and reached -180 deg only 5.3 dB below it
+(ss_cold). A resistor that far above 1/gm2 (1.1 kOhm) puts the zero near
+13 MHz and lets the open-loop gain flatten at gm1 (RZ - 1/gm2) above it. A
+follower with 1 pF oscillates, and in the amplifier only the lead capacitor
+divider kept the loop gain under 0 dB. The bench printed no gain margin, so
+the phase margin alone hid the case.
+
+The stability bench now prints each loop's gain margin. The nulling
+resistor of A1 and A2 is 4.0 kOhm with 2.2 pF, which gives at least 60.7 deg
+and 10.6 dB over the five corners on the schematic.
+
+9. Tail lower device with 22 mV of margin at ff_hot
+---------------------------------------------------
+
+With RN at 18.2 kOhm (the first cut's 1/55 um unit) the offset bench printed
+22 mV of saturation margin for the tail units and the bank's lower units at
+ff_hot. The fast corner takes the low resistor corner, so RN drops about
+15 % less, and the lower device's Vdsat rises to 87 mV when hot.
+
+RN is now two 0.69/23 um units (22.7 kOhm). At vcm 0.9 V every device keeps
+at least 54 mV at the quiescent point of every corner.
+
+10. Tail cascode near triode at the low input common mode
+---------------------------------------------------------
+
+The tail units and their cascode share the voltage at the tail node, which
+falls with the input common mode. At ss_cold the offset bench, run at vcm
+0.8 V, prints 8 mV of saturation margin for A1's and A2's tail cascode and
+117 mV for the tail units. At gain 10 and -full scale A1's inputs sit at
+0.775 V and A3's at 0.725 V, and the gain bench prints -11 and -47 mV for
+those cascodes while the tail units keep 114 and 97 mV. Three values of RN
+were recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RN
+     - tail units, ff_hot, vcm 0.9 V
+     - A1 tail cascode, ss_cold, vcm 0.8 V
+     - A3 tail cascode, ss_cold, lowest input
+   * - 18.2 kOhm
+     - 22 mV (measured)
+     - about 50 mV (worked)
+     - about -2 mV (worked)
+   * - 22.7 kOhm
+     - 54 mV (measured)
+     - 8 mV (measured)
+     - -47 mV (measured)
+   * - 19.4 kOhm
+     - about 25 mV (worked)
+     - about 41 mV (worked)
+     - about -14 mV (worked)
+
+No resistor value meets all three, because the split moves by about 64 mV
+between ss_cold and ff_hot. The slow corner takes the high resistor corner
+and a low Vdsat, the fast hot corner the low resistor corner and a high
+Vdsat. The tail units, which set the current, are kept saturated. A cascode
+in triode costs the tail its output resistance only. The gain_error_g10 row
+at ss_cold, vcm 0.8 V reads 0.0002 % and stays within -0.32 to 0.34 % on 300
+mismatch samples (schematic). A level shift that tracks Vdsat over process
+and temperature, in place of RN, would need a new bias element and its own
+review. The 50 mV target stays missed for these cascodes.

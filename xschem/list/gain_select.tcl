@@ -9,7 +9,7 @@ cell gain_select {VDD VSS OUT1 OUT2 FB1 FB2 RANGE}
 for {set i 0} {$i < 200} {incr i} {
   set top    [expr {$i == 0 ? "OUT1" : "N$i"}]
   set bottom [expr {$i == 199 ? "OUT2" : "N[expr {$i + 1}]"}]
-  set note   [expr {$i == 0 ? "500 Ohm, 43 um2, G = 100 middle 0.21 % sigma" : "unit as RS0"}]
+  set note   [expr {$i == 0 ? "500 Ohm, 43 um2, G = 100 middle 0.29 % sigma with contact heads" : "unit as RS0"}]
   res RS$i $top $bottom VSS 5.73 7.54 $note
 }
 
