@@ -12,7 +12,7 @@ fet {MN[3:0]} nfet_01v8 OUT S1 VSS VSS 5 0.5 "20 uA each, gm/ID 12"
 fet {MP[15:0]} pfet_01v8 OUT VBP2 VDD VDD 10 1 "bank's stage-2 unit, Vdsat under 0.14 V"
 
 # Miller branch
-res RZ S1 Z VSS 1 11 "4.0k, LHP zero near 30 MHz, 1/gm2 is 1.1k"
+res RZ S1 Z VSS 1 13 "4.7k, LHP zero near 20 MHz, 1/gm2 is 1.1k"
 mim CC Z OUT 33 33 "2.2 pF, sets GBW for the G = 100 bandwidth at ss_hot"
 
 # wire loads
