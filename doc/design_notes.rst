@@ -129,18 +129,20 @@ ff_hot. The fast corner takes the low resistor corner, so RN drops about
 15 % less, and the lower device's Vdsat rises to 87 mV when hot.
 
 RN is now two 0.69/23 um units (22.7 kOhm). At vcm 0.9 V every device keeps
-at least 54 mV at the quiescent point of every corner.
+at least 53.8 mV at the quiescent point of every corner (offset bench,
+extracted first stage and bias bank, ff_hot).
 
 10. Tail cascode near triode at the low input common mode
 ---------------------------------------------------------
 
 The tail units and their cascode share the voltage at the tail node, which
 falls with the input common mode. At ss_cold the offset bench, run at vcm
-0.8 V, prints 8 mV of saturation margin for A1's and A2's tail cascode and
+0.8 V, prints 7 mV of saturation margin for A1's and A2's tail cascode and
 117 mV for the tail units. At gain 10 and -full scale A1's inputs sit at
-0.775 V and A3's at 0.725 V, and the gain bench prints -11 and -47 mV for
-those cascodes while the tail units keep 114 and 97 mV. Three values of RN
-were recorded:
+0.775 V and A3's at 0.725 V, and the gain bench prints -12 and -48 mV for
+those cascodes while the tail units keep 113 and 96 mV. These figures
+simulate the drawn first stage and bias bank extracted. Three values of RN
+were recorded, the measured ones on the schematic:
 
 .. list-table::
    :header-rows: 1

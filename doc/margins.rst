@@ -1,0 +1,146 @@
+.. ---------------------------------------------------------------------------
+.. margins.rst  design margin attempts before drawing
+.. ---------------------------------------------------------------------------
+
+Design margins
+==============
+
+1. Targets
+----------
+
+Before the first stage and the bias bank were drawn, the design was taken
+towards the margins below at the worst corner, because extraction lowers
+the bandwidth and the phase margin and every change of device order redraws
+the 30 mismatch samples of CI. They are design targets, not rows of the
+specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - target
+     - limit of the specification
+   * - noise at 10 kHz, gain 100
+     - at most 45 nV/rtHz
+     - 50 nV/rtHz
+   * - -3 dB bandwidth, gain 100
+     - at least 170 kHz
+     - 150 kHz
+   * - phase margin, every loop
+     - at least 60 deg
+     - 55 deg
+   * - offset sigma, 300 samples at tt
+     - at most 0.6 mV
+     - 1.0 mV (0.5 mV stretch)
+   * - CMRR, worst of 30 samples
+     - at least 80 dB
+     - 74 dB
+   * - supply current, tt
+     - at most 480 uA
+     - 500 uA
+   * - saturation margin, every device, every corner
+     - at least 50 mV
+     - none
+   * - gain margin, every loop (added in attempt 3)
+     - at least 10 dB
+     - none
+
+2. Attempts
+-----------
+
+Each attempt below was run with ``signoff sim signoff/ina.toml BENCH
+--corner CORNER`` at the five corners of the locked limits, without
+mismatch unless a sample count is given. Attempts 1 to 3 are on the
+schematic netlists. Attempt 4 simulates ota_stage1 and bias_bank from their
+extracted layouts. Every attempt keeps the first stage's tail of eight 20/2
+um units, the 50/3 um lvt pair units (four a side), six pfet_01v8 24/6 um
+source units a side (10 uA folds) and the new VBLC line, which the review
+of section 3 of the design review covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - #
+     - what changed
+     - figures at the worst corner
+   * - 1
+     - Load units 5/10 um, A3 with 4 pF, A1 and A2 with 2 pF and 3.6 kOhm,
+       RN 18.2 kOhm.
+     - noise 28.4 nV/rtHz, bandwidth 193 kHz, phase margin 38.8 deg
+       (ff_hot, common-mode loop), supply 448 uA, tail units 22 mV of
+       saturation margin (ff_hot). Phase margin and saturation missed.
+   * - 2
+     - Load units 3/4 um, A3 with 6 pF, nulling resistors 7.2 kOhm, RN
+       22.8 kOhm.
+     - noise 38.6 nV/rtHz, bandwidth 189 kHz, phase margin 67.4 deg,
+       offset 0.562 mV on 300 samples at tt, supply 448 uA, every device
+       at least 54 mV at vcm 0.9 V. The gain margin of the common-mode loop
+       was 5.3 dB (ss_cold), found by the review (design note 8).
+   * - 2b
+     - Load units 2/3 um, A1 and A2 with 2 pF and 3.6 kOhm.
+     - phase margin 60.8 deg, gain margin 10.1 dB, bandwidth 189 kHz, but
+       noise 47.2 nV/rtHz and offset 0.621 mV on 300 samples (design
+       note 7).
+   * - 3
+     - Load units 2/4 um, A1 and A2 with 2.2 pF and 4.0 kOhm, bank
+       resistors as 0.69/23 um units (RN 22.7 kOhm).
+     - schematic: phase margin 60.7 deg, gain margin 10.6 dB, bandwidth
+       180 kHz, noise 39.9 nV/rtHz, offset 0.572 mV on 300 samples at tt,
+       CMRR 83.7 dB, supply 447.6 uA. With the drawn cells extracted the
+       phase margin fell to 57.4 deg (ff_hot).
+   * - 4
+     - A1 and A2 nulling resistor 4.7 kOhm, drawn cells extracted.
+     - phase margin 60.8 deg (ff_hot), gain margin 10.1 dB (ss_cold),
+       bandwidth 181.6 kHz (ss_hot), offset 0.632 mV on 300 samples at tt.
+
+3. Result
+---------
+
+The final design is attempt 4. The table below gives each target against
+the figure of the final CI run (``signoff run signoff/ina.toml``, extracted
+first stage and bias bank) or of the record named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - figure
+     - source
+     - state
+   * - noise at most 45 nV/rtHz
+     - 39.3 nV/rtHz, ss_hot
+     - CI run, extracted
+     - met
+   * - bandwidth at least 170 kHz
+     - 181.6 kHz, ss_hot
+     - CI run, extracted
+     - met
+   * - phase margin at least 60 deg
+     - 60.8 deg, ff_hot
+     - CI run, extracted
+     - met
+   * - offset at most 0.6 mV on 300 samples
+     - 0.632 mV at tt (extracted), 0.572 mV (schematic)
+     - doc/records/offset_300.txt
+     - missed on the extracted draw
+   * - CMRR at least 80 dB
+     - 84.9 dB, worst of 30 samples
+     - CI run, extracted
+     - met
+   * - supply at most 480 uA
+     - 447.1 uA, tt
+     - CI run, extracted
+     - met
+   * - saturation margin at least 50 mV
+     - 53.8 mV at vcm 0.9 V (ff_hot). Tail cascodes 7 mV at vcm 0.8 V and
+       -48 mV at A3's lowest input (ss_cold)
+     - offset and gain benches
+     - missed for the tail cascodes (design note 10)
+
+The offset target sits inside the sampling error of a 300-sample sigma
+(about 4 %): the schematic draw reads 0.572 mV and the extracted draw of
+the same design 0.632 mV. The offset row of the specification, 1.0 mV, and
+its 0.5 mV stretch row are judged by CI on 30 samples. Both missed targets
+are recorded after the three attempts above, and the layout went ahead with
+attempt 4.

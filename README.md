@@ -20,24 +20,39 @@ output around VREF.
             (-)<--FB1----+                                          +--FB2-->(-)
  OUT1 --50k--> SUMP --50k--> VREF                  A3: (+) SUMP, (-) SUMN
  OUT2 --50k--> SUMN --50k--> OUT --> 2 pF routing, nfet switch, 4 pF sampling capacitor
- IBIAS --> bias_bank --> VBN VBNC VBP VBPC VBP2 --> A1 A2 A3
+ IBIAS --> bias_bank --> VBN VBNC VBLC VBP VBPC VBP2 --> A1 A2 A3
 ```
 
 The cells are listed in the table below.
 
 | cell | view | content |
 |---|---|---|
-| bias_bank | xschem | NMOS cascode reference fed by IBIAS, PMOS wide-swing reference, stage-2 reference unit |
-| ota_stage1 | xschem | folded cascode, nfet_01v8_lvt pair, NMOS wide-swing cascode mirror load |
-| ota_stage2 | xschem | NMOS common source, 20 PMOS source units, two Miller branches with nulling resistors |
+| bias_bank | xschem, drawn | NMOS cascode reference fed by IBIAS, PMOS wide-swing reference, load-cascode line VBLC, stage-2 reference unit |
+| ota_stage1 | xschem, drawn | folded cascode: nfet_01v8_lvt pair, PMOS wide-swing cascode sources, NMOS wide-swing cascode mirror load on VBLC |
+| ota_stage2 | xschem | second stage of A1 and A2: NMOS common source, 16 PMOS source units, one Miller branch |
+| ota_stage2_a3 | xschem | second stage of A3: 20 PMOS source units, two Miller branches to OUT |
 | gain_select | xschem | 200-unit res_high_po string, four lvt transmission gates, RANGE buffer, lead capacitors |
 | diff_network | xschem | four 50 kOhm arms of 5 kOhm units, feedback capacitor and its twin |
-| ota | SPICE | ota_stage1 and ota_stage2 (A1, A2), and ota_a3 with both Miller branches on OUT (A3) |
+| ota | SPICE | ota_stage1 with ota_stage2 (A1, A2), and ota_a3 with ota_stage2_a3 (A3) |
 | ina | SPICE | top level, ports VDD VSS INP INN VREF RANGE IBIAS OUT |
 
 The leaf schematics are written by `tools/schgen.tcl` from the device lists
 in `xschem/list/`, which carry the reason for every size. The two upper
-levels in `spice/` are hand-written.
+levels in `spice/` are hand-written. ota_stage1 and bias_bank are drawn by
+the Magic Tcl scripts in `layout/`, with the kit's device generators and
+hand-placed wiring. The input pair is a two-row common-centroid array with
+dummies at every row end, and the tail and PMOS source units are
+interdigitated on its axis. The layouts are shown in
+`doc/plots/ota_stage1_layout.png` and `doc/plots/bias_bank_layout.png`,
+made by `make plots` (`tools/layout_png.py`).
+
+The drawn cells are listed in the table below, from their own sign-off
+configurations.
+
+| cell | size | DRC, LVS | own row |
+|---|---|---|---|
+| ota_stage1 | 71.8 x 173.0 um, 12420 um2 | zero errors (KLayout and Magic), match | unity-gain frequency into the stage-2 load, 19.9 MHz at ss_hot, at least 18 MHz |
+| bias_bank | 58.8 x 58.1 um, 3416 um2 | zero errors (KLayout and Magic), match | unit-current error against half of IBIAS in bench mirror units, 1.41 % at ss_hot, at most 3 % |
 
 ## 2. Pins
 
@@ -55,38 +70,48 @@ The pins of ina are listed in the table below.
 ## 3. Results
 
 The figures below come from `signoff run signoff/ina.toml` on commit
-7e3256f (the CI run), on the schematic netlists with estimated wire loads.
-A later CI run, with every deck set to one ngspice thread, gave the same
-figures.
-No block is drawn yet, so no figure comes from an extracted layout and none
-from a model. Each row is judged at the five corners of the locked limits
-(tt 1.8 V 27 C, ss 1.62 V -40 and 85 C, ff 1.98 V -40 and 85 C), at input
-common modes of 0.8 and 1.0 V where the row asks for it.
+bea5984 (the netlists and benches of the final commit). ota_stage1 and bias_bank are simulated from their extracted layouts
+(capacitance only), the other cells from their schematic netlists with
+estimated wire loads. signoff writes "on the schematic" beside every row
+while any cell of the configuration stays a schematic. No figure comes from
+a model. Each row is judged at the five corners of the locked limits (tt
+1.8 V 27 C, ss 1.62 V -40 and 85 C, ff 1.98 V -40 and 85 C), at input common
+modes of 0.8 and 1.0 V where the row asks for it. The margin column is the
+worst figure's distance from its limit.
 
-| row | worst figure | limit | worst corner | source |
-|---|---|---|---|---|
-| offset_sigma | 0.913 mV | at most 1.0 mV | ff_cold, sigma of 30 samples | schematic |
-| gain_error_g100 | -0.177 % | +-1.5 % | ff_hot, vcm 0.8 | schematic |
-| gain_error_g10 | 0.016 % | +-1.5 % | ff_cold, vcm 0.8 | schematic |
-| cmrr | 79.4 dB | at least 74 dB | ss_cold, sample 12 | schematic |
-| bandwidth_g100 | 164 kHz | at least 150 kHz | ss_hot, vcm 1.0 | schematic |
-| bandwidth_g10 | 1054 kHz | at least 600 kHz | ss_hot, vcm 1.0 | schematic |
-| phase_margin_g100 | 62.4 deg | at least 55 deg | ff_hot, vcm 0.8 | schematic |
-| phase_margin_g10 | 62.5 deg | at least 55 deg | ff_hot, vcm 0.8 | schematic |
-| noise | 49.5 nV/rtHz | at most 50 nV/rtHz | ss_hot | schematic |
-| supply_current | 453 uA | at most 500 uA | tt | schematic |
-| function_typical | 0.143 % | at most 1.5 % | tt | schematic |
-| function | 0.202 % | at most 1.5 % | ff_hot | schematic |
-| model_bandwidth_g100 | not measured | at most 15 % | | model not built |
-| model_bandwidth_g10 | not measured | at most 15 % | | model not built |
-| offset_sigma_stretch (stretch) | 0.913 mV, missed | at most 0.5 mV | ff_cold | schematic |
-| offset_systematic (stretch) | 0.23 uV | at most 100 uV | ss_hot | schematic |
-| startup (project row) | 0.209 % | at most 1.5 % | ff_hot | schematic |
-| gain_fs_mismatch_g100 (project row) | -0.607 % | +-1.5 % | ss_hot, vcm 1.0, sample 7 | schematic |
+| row | worst figure | limit | margin | worst corner | source |
+|---|---|---|---|---|---|
+| offset_sigma | 0.650 mV (30 samples), 0.632 mV (300 samples, tt) | at most 1.0 mV | 35 % | ff_cold | extracted stage 1 |
+| gain_error_g100 | -0.223 % | +-1.5 % | 1.28 % | ss_hot, vcm 1.0 | extracted stage 1 |
+| gain_error_g10 | 0.013 % | +-1.5 % | 1.49 % | ff_cold, vcm 0.8 | extracted stage 1 |
+| cmrr | 84.9 dB | at least 74 dB | 10.9 dB | ss_cold, sample 13 | extracted stage 1 |
+| bandwidth_g100 | 181.6 kHz | at least 150 kHz | 21 % | ss_hot, vcm 1.0 | extracted stage 1 |
+| bandwidth_g10 | 1133 kHz | at least 600 kHz | 89 % | ss_hot, vcm 1.0 | extracted stage 1 |
+| phase_margin_g100 | 62.2 deg | at least 55 deg | 7.2 deg | ff_hot, vcm 0.8 | extracted stage 1 |
+| phase_margin_g10 | 60.8 deg | at least 55 deg | 5.8 deg | ff_hot, vcm 0.8 | extracted stage 1 |
+| noise | 39.3 nV/rtHz | at most 50 nV/rtHz | 21 % | ss_hot | extracted stage 1 |
+| supply_current | 447 uA | at most 500 uA | 53 uA | tt | extracted stage 1 |
+| function_typical | 0.169 % | at most 1.5 % | 1.33 % | tt | extracted stage 1 |
+| function | 0.237 % | at most 1.5 % | 1.26 % | ss_hot | extracted stage 1 |
+| model_bandwidth_g100 | not measured | at most 15 % | | | model not built |
+| model_bandwidth_g10 | not measured | at most 15 % | | | model not built |
+| offset_sigma_stretch (stretch) | 0.650 mV, missed | at most 0.5 mV | -30 % | ff_cold | extracted stage 1 |
+| offset_systematic (stretch) | 1.1 uV | at most 100 uV | 99 % | ss_hot | extracted stage 1 |
+| startup (project row) | 0.283 % | at most 1.5 % | 1.22 % | ss_hot | extracted stage 1 |
+| gain_fs_mismatch_g100 (project row) | -0.712 % | +-1.5 % | 0.79 % | ss_hot, vcm 1.0, sample 7 | extracted stage 1 |
 
-The offset and bandwidth rows are specified on the extracted input stage.
-They are judged on the schematic until ota_stage1 and bias_bank are drawn.
-Every open item is listed in `signoff/pending`, which CI prints.
+"Extracted stage 1" stands for the extracted ota_stage1 and bias_bank with
+the other cells as schematics. The 30-sample offset sigma is one draw seen
+at five corners, because sample k has the same seed at every corner. The
+300-sample figures of `make offset300` are 0.632 mV at tt and 0.637 mV at
+ss_cold (doc/records/offset_300.txt). On 300 samples at ss_cold and ss_hot,
+1.62 V, the full-scale gain error at gain 100 stays within -0.97 and 0.70 %,
+so no part leaves +-1.5 % (`make swing300`, doc/records/swing_300.txt).
+The crossings of process, supply, temperature and passives are in
+doc/crossings.rst, the design margins and their attempts in
+doc/margins.rst, the review cases in doc/design_review.rst and the design
+failures in doc/design_notes.rst. Every open item is listed in
+`signoff/pending`, which CI prints.
 
 ## 4. Use
 
@@ -99,9 +124,20 @@ make function
 make test
 ```
 
-`make test` netlists the leaf cells with xschem into `build/`, runs the
-tcltest cases in `tests/` and then `signoff run signoff/ina.toml`. CI runs
-`.ci/run`, which installs what it needs and calls `make test`.
+`make test` netlists the leaf cells with xschem and draws the two layouts
+with Magic into `build/`, runs the tcltest cases in `tests/` and then
+`signoff run` on every configuration in `signoff/` (ina, ota_stage1,
+bias_bank). It fails if any of them fails. CI runs `.ci/run`, which installs
+what it needs and calls `make test`.
+
+The records below run outside CI and write into `doc/records/`.
+
+| target | record |
+|---|---|
+| `make offset300` | offset bench on 300 samples at tt and ss_cold |
+| `make swing300` | gain bench on 300 samples at ss_cold and ss_hot, vcm 0.8 and 1.0 V |
+| `make crossings` | offset, gain, bandwidth, stability and function at the six crossings of `sweeps/crossings.toml` |
+| `make plots` | PNG of each drawn cell into `doc/plots/` |
 
 ## 5. Tools
 
@@ -111,9 +147,11 @@ The project needs the tools below, as installed on the build machine.
 |---|---|
 | signoff | the sign-off command. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on `signoff/pending`. |
 | xschem | netlists the leaf schematics |
+| Magic, netgen | draw the layouts in batch; signoff runs them for DRC, extraction and LVS |
 | ngspice 45 | every bench |
 | tclsh 8.6 with tcltest | the schematic generator and the tests |
-| SKY130 PDK (sky130A under PDK_ROOT) | devices, models and xschem symbols |
+| KLayout Python module ($PYTHON_EXE) | the layout pictures of `make plots` |
+| SKY130 PDK (sky130A under PDK_ROOT) | devices, models, xschem symbols and Magic technology |
 
 ## 6. Files
 
@@ -122,9 +160,11 @@ The repository is laid out as below.
 | path | content |
 |---|---|
 | `xschem/list/`, `xschem/` | device lists and the leaf schematics generated from them |
-| `tools/schgen.tcl` | schematic generator |
+| `layout/` | Magic Tcl scripts of the drawn cells |
+| `tools/` | schematic generator and layout picture script |
 | `spice/` | hand-written ota and ina |
-| `benches/` | one ngspice deck a bench, the shared fixture and the probe copy of ina |
-| `signoff/` | configuration, locked limits and open items |
-| `tests/` | tcltest cases and their inputs |
-| `doc/` | design review table and design notes |
+| `benches/` | one ngspice deck a bench, the shared fixture, the device replicas and the probe copy of ina |
+| `signoff/` | configurations, locked limits and open items |
+| `sweeps/` | configuration of the corner crossings |
+| `tests/` | tcltest cases, their inputs and the planted fault |
+| `doc/` | design review, design notes, margins, crossings, records and plots |
