@@ -173,3 +173,20 @@ at ss_cold, vcm 0.8 V reads 0.0002 % and stays within -0.32 to 0.34 % on 300
 mismatch samples (schematic). A level shift that tracks Vdsat over process
 and temperature, in place of RN, would need a new bias element and its own
 review. The 50 mV target stays missed for these cascodes.
+
+11. Layout rule and connectivity failures
+-----------------------------------------
+
+Three failures were met while the two cells were drawn, each found by
+``signoff run`` on the cell's own configuration.
+
+- Long tap strips painted as one contact with mcon on top failed li.5 at
+  both ends (80 errors in Magic, 20 in KLayout), because the local
+  interconnect stopped exactly at the contact's ends. The strips now extend
+  li 0.1 um past each end, as the kit's ``subconn_draw`` does.
+- The bias bank's n-well enclosed its horizontal n-tap strips by less than
+  0.18 um (diff/tap.10), because the strips run 0.12 um past their contact.
+  The well now reaches further than the tap column alone needs.
+- A missing via2 left the bank's VBNC track off its metal-3 spine. DRC was
+  clean and LVS reported a net with three nfet gates. The via was added.
+  A missing via shows only as a split net in LVS.
