@@ -15,7 +15,7 @@ specification's ranges also allow, from ``sweeps/crossings.toml``, at
 input common modes of 0.8 and 1.0 V and without mismatch. The drawn cells
 (ota_stage1, bias_bank) are simulated from their extracted layouts and the
 others from their schematics. The run's output is
-doc/records/crossings.txt, written by the same target on commit bea5984.
+doc/records/crossings.txt, written by the same target on commit 92e0ff0.
 
 The crossings are listed in the table below.
 

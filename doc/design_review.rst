@@ -130,7 +130,7 @@ netlists, benches and CI logs, with operating points and .noise runs of its
 own. The second step answers each case as below. Figures name their run.
 "Extracted" means ota_stage1 and bias_bank simulated from their extracted
 layouts (capacitance only) with the other cells as schematics, as
-``signoff run signoff/ina.toml`` does since commit 3ca0587.
+``signoff run signoff/ina.toml`` does since commit 58d2ae2.
 
 .. list-table::
    :header-rows: 1

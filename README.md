@@ -70,7 +70,7 @@ The pins of ina are listed in the table below.
 ## 3. Results
 
 The figures below come from `signoff run signoff/ina.toml` on commit
-a61e887 (the CI run from a fresh clone). ota_stage1 and bias_bank are simulated from their extracted layouts
+6e33323 (the CI run from a fresh clone). ota_stage1 and bias_bank are simulated from their extracted layouts
 (capacitance only), the other cells from their schematic netlists with
 estimated wire loads. signoff writes "on the schematic" beside every row
 while any cell of the configuration stays a schematic. No figure comes from
