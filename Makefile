@@ -51,7 +51,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@
 
 plots: $(LAYOUTS)
-	$(PYTHON_EXE) tools/layout_png.py $(LAYOUTS:build/layout/%.gds=%) 
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUTS:build/layout/%.gds=%)
 
 # ---------------------------------------------------------------------------
 # Main job and sign-off

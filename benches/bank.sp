@@ -3,7 +3,8 @@ budge-proof bias bank bench
 * bank.sp  unit currents that the bias bank sets
 * ---------------------------------------------------------------------------
 * Each line drives one bench mirror unit, the same devices as the op-amp's
-* units, into a fixed drain voltage. The error is against the 5 uA unit.
+* units, into a fixed drain voltage. The error is against half the current
+* that enters the IBIAS pin.
 
 .param vcm=0.9
 

@@ -20,12 +20,7 @@ iref      pref      0        10u
 
 * op-amp replicas for tail headroom at the lowest inputs
 .include replicas.spice
-xrep_a1 vdd xdut.xa1.xstage1.tail xdut.xa1.xstage1.tx xdut.xa1.xstage1.f1 xdut.xa1.xstage1.f2
-+ xdut.xa1.xstage1.d1 xdut.xa1.s1 xdut.xa1.xstage1.y1 xdut.xa1.xstage1.y2 inp xdut.fb1 xdut.out1
-+ xdut.vbn xdut.vbnc xdut.vblc xdut.vbp xdut.vbpc xdut.vbp2 rep_ota
-xrep_a3 vdd xdut.xa3.xstage1.tail xdut.xa3.xstage1.tx xdut.xa3.xstage1.f1 xdut.xa3.xstage1.f2
-+ xdut.xa3.xstage1.d1 xdut.xa3.s1 xdut.xa3.xstage1.y1 xdut.xa3.xstage1.y2 xdut.sump xdut.sumn out
-+ xdut.vbn xdut.vbnc xdut.vblc xdut.vbp xdut.vbpc xdut.vbp2 rep_ota
+.include replicas_ina.spice
 
 .control
 set num_threads = 1
