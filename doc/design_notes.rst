@@ -190,3 +190,42 @@ Three failures were met while the two cells were drawn, each found by
 - A missing via2 left the bank's VBNC track off its metal-3 spine. DRC was
   clean and LVS reported a net with three nfet gates. The via was added.
   A missing via shows only as a split net in LVS.
+
+12. Model bandwidth 19 % under the transistors at G = 10
+--------------------------------------------------------
+
+The first fit of the Verilog-A model, at tt, read 243 kHz against 255 kHz at
+G = 100 and 1290 kHz against 1596 kHz at G = 10 (-19.2 %). The model took
+each op-amp as two real poles, fitted on a 33 kOhm and 0.5 pF load, and put
+the pair's input capacitance from each input to ground.
+
+Three causes were found by replacing model parts one at a time with ideal
+ones and by probing the transistor amplifier.
+
+- The 200-unit string carries 1.44 pF of poly-to-substrate capacitance
+  (7.2 fF a unit), which the model lacked. It now has the string in nine pi
+  sections with the measured unit capacitance (-19.2 to -15.5 %).
+- A1 and A2 on that light load showed a peaked pole pair near 50 to 90 MHz,
+  and the Miller zero of the nulling resistor lifts the gain of A3 by 4 %
+  at 5 MHz and 25 % at 10 MHz. Each op-amp is now fitted on its own load in
+  the amplifier (the string, lead capacitor and difference network) as one
+  pole, a zero and a pole pair with its Q, by least squares from GBW/100 to
+  the unity-gain frequency. This alone moved the figures little.
+- In the amplifier the input pair's gate capacitance sits mostly between
+  the two inputs. The follower's input current gives the common-mode part
+  (0.80 pF), but A3's in-circuit input admittance rose from 0.80 pF at
+  100 kHz to 1.34 pF at 3 MHz, as its input error grows with frequency. The
+  model now has a differential input capacitance (1.12 pF at tt), taken
+  from the open-loop drive current less the common-mode part.
+
+The last change brought the G = 10 figure to +0.7 % at tt. A transistor
+difference stage with an ideal A3 gave 3.32 MHz against 3.36 MHz in the
+model, which confirmed the network values. On the CI corners the errors lie
+within -4.2 to +3.3 % (model bench, schematic with extracted stage 1 and
+bias bank).
+
+A second failure in the same bench was its run time. The output-swing sweep
+shared one deck with the open-loop and network instances, and under the
+sign-off's ngspice settings every sweep point needed gmin stepping, which
+took four minutes a corner. The sweep now runs in a deck of its own, and a
+corner takes about a minute.

@@ -47,3 +47,118 @@ fet MPC3 pfet_01v8_lvt VBLC VBPC PX3 VDD 20 0.5 "unit cascode"
 fet MPL3 pfet_01v8 PX3 VBP VDD VDD 24 6 "unit 5 uA"
 chain RL 2 VBLC LD "23k, 0.11 V above the diode"
 fet MLD nfet_01v8 LD LD VSS VSS 2 4 "op-amp load unit"
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+# Branches from the left: NMOS reference, PMOS reference, stage-2 unit and
+# load-cascode line. VBNC and VBN run as buses across the NMOS gates, and
+# every output leaves on the right.
+
+title -300 -60
+
+# rails
+link -net VDD -300,0 1300,0
+link -net VSS -300,960 1300,960
+port VDD -300,0
+port VSS -300,960
+
+# NMOS reference
+port IBIAS -300,440
+link -300,440 0,440 RI0.P
+column {RI0 RN0 RN1} 0 490 -skip VBNC
+label RN1.B -side left
+at {MNC0[1:0]} 20 760 0 1
+at {MNL0[1:0]} 20 870 0 1
+link RN1.M {MNC0[1:0].D}
+link {MNC0[1:0].S} {MNL0[1:0].D}
+label {0,800} -net NX0 -side right
+link {MNL0[1:0].S} y=960
+note RI0 -40 -15 -side left -width 26
+note RN0 -40 -20 -side left -width 26
+note RN1 -40 -30 -side left
+note {MNC0[1:0]}
+note {MNL0[1:0]}
+
+# VBNC and VBN buses
+link -net VBNC 0,555 110,555 110,700
+link -net VBNC 80,700 1300,700
+link 80,700 80,760 {MNC0[1:0].G}
+link -net VBN 0,710 100,710 100,815
+link -net VBN 80,815 1300,815
+link 80,815 80,870 {MNL0[1:0].G}
+port VBNC 1300,700 -side right
+port VBN 1300,815 -side right
+
+# PMOS wide-swing reference
+at MPL0 360 70
+at MPC0 360 170
+link MPL0.S y=0
+link MPL0.D MPC0.S
+label {380,120} -net PX0 -side left
+label MPL0.G
+link MPC0.G 320,170 320,215 380,215
+link MPC0.D RP0.P
+link -net VBPC 380,215 1300,215
+port VBPC 1300,215 -side right
+column {RP0 RP1 RP2 RP3 RP4 RP5} 380 230
+terse RP1 RP2 RP3 RP4 RP5
+label RP0.B -side left
+at MNC1 360 760
+at MNL1 360 870
+link RP5.M MNC1.D
+link -net VBP 380,655 1300,655
+port VBP 1300,655 -side right
+link MNC1.S MNL1.D
+label {380,800} -net NX1 -side left
+link MNL1.S y=960
+link 320,700 320,760 MNC1.G
+link 320,815 320,870 MNL1.G
+note MPL0
+note MPC0 130 -19 -width 30
+note RP0 110 -28
+note {RP1 RP5} 60 200 -width 14
+note MNC1
+note MNL1
+
+# stage-2 reference
+at MP2  680 70
+at MNC2 680 760
+at MNL2 680 870
+link MP2.S y=0
+link MP2.G 640,70 640,120 700,120
+link MP2.D MNC2.D
+link -net VBP2 700,500 1300,500
+port VBP2 1300,500 -side right
+link MNC2.S MNL2.D
+label {700,800} -net NX2 -side left
+link MNL2.S y=960
+link 640,700 640,760 MNC2.G
+link 640,815 640,870 MNL2.G
+note MP2
+note MNC2
+note MNL2
+
+# load-cascode line
+at MPL3 1000 70
+at MPC3 1000 170
+link MPL3.S y=0
+link MPL3.D MPC3.S
+label {1020,120} -net PX3 -side left
+label MPL3.G
+link MPC3.G y=215
+column {RL0 RL1} 1020 300
+label RL0.B -side left
+link MPC3.D RL0.P
+link -net VBLC 1020,270 1300,270
+port VBLC 1300,270 -side right
+at MLD 1000 890
+link RL1.M MLD.D
+label {1020,600} -net LD -side left
+link MLD.G 960,890 960,845 1020,845
+link MLD.S y=960
+note MPL3
+note MPC3 120 -19
+note RL0 105 10
+note RL1 105 10
+note MLD

@@ -28,3 +28,95 @@ fet {MLC1[1:0]} nfet_01v8_lvt D1 VBLC Y1 VSS 10 1 "lvt keeps the cascode V_GS be
 fet {MLC2[1:0]} nfet_01v8_lvt S1 VBLC Y2 VSS 10 1 "as MLC1"
 fet {MLL1[1:0]} nfet_01v8 Y1 D1 VSS VSS 2 4 "L 4 for 1/f and offset, W 2 keeps the D1 mirror pole near 100 MHz"
 fet {MLL2[1:0]} nfet_01v8 Y2 D1 VSS VSS 2 4 "as MLL1"
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+# The two folds are mirrored about x = 0 with the pair and tail on the axis.
+# Bias enters from the left; the right fold takes the same lines by label.
+
+title -600 -420
+
+# rails
+link -net VDD -600,-350 600,-350
+link -net VSS -600,270 600,270
+port VDD -600,-350
+port VSS -600,270
+
+# PMOS sources
+at {MPL1[5:0]} -420 -280
+at {MPL2[5:0]}  420 -280 0 1
+link {MPL1[5:0].S} y=-350
+link {MPL2[5:0].S} y=-350
+port VBP -600,-280
+link -600,-280 {MPL1[5:0].G}
+label {MPL2[5:0].G}
+
+# PMOS cascodes
+at {MPC1[1:0]} -420 -140
+at {MPC2[1:0]}  420 -140 0 1
+link {MPL1[5:0].D} {MPC1[1:0].S}
+link {MPL2[5:0].D} {MPC2[1:0].S}
+label {-400,-195} -net F1 -side left
+label {400,-195} -net F2 -side right
+port VBPC -600,-140
+link -600,-140 {MPC1[1:0].G}
+label {MPC2[1:0].G}
+
+# load cascodes
+at {MLC1[1:0]} -420 0
+at {MLC2[1:0]}  420 0 0 1
+link {MPC1[1:0].D} {MLC1[1:0].D}
+link {MPC2[1:0].D} {MLC2[1:0].D}
+label {-400,-60} -net D1 -side left
+port S1 600,-60 -side right
+link -net S1 400,-60 600,-60
+port VBLC -600,0
+link -600,0 {MLC1[1:0].G}
+label {MLC2[1:0].G}
+
+# load mirror, gates joined across the axis
+at {MLL1[1:0]} -380 190 0 1
+at {MLL2[1:0]}  380 190
+link {MLC1[1:0].S} {MLL1[1:0].D}
+link {MLC2[1:0].S} {MLL2[1:0].D}
+label {-400,95} -net Y1 -side left
+label {400,95} -net Y2 -side right
+link {MLL1[1:0].G} {MLL2[1:0].G}
+label {-200,190} -net D1 -side above
+link {MLL1[1:0].S} y=270
+link {MLL2[1:0].S} y=270
+
+# input pair
+at {MIN[3:0]} -120 -140
+at {MIP[3:0]}  120 -140 0 1
+port INN {MIN[3:0].G}
+port INP {MIP[3:0].G} -side right
+link {MIN[3:0].D} y=-195 x=-400
+link {MIP[3:0].D} y=-195 x=400
+link {MIN[3:0].S} {MIP[3:0].S}
+label {0,-60} -net TAIL -side right
+
+# tail
+at {MTC[7:0]} -20 0
+at {MTL[7:0]} -20 100
+link 0,-110 {MTC[7:0].D} -net TAIL
+link {MTC[7:0].S} {MTL[7:0].D}
+label {0,50} -net TX -side left
+link {MTL[7:0].S} y=270
+port VBNC {MTC[7:0].G}
+port VBN {MTL[7:0].G}
+
+# notes
+note {MPL1[5:0]}
+note {MPL2[5:0]}
+note {MPC1[1:0]}
+note {MPC2[1:0]}
+note {MLC1[1:0]}
+note {MLC2[1:0]}
+note {MLL1[1:0]}
+note {MLL2[1:0]}
+note {MIN[3:0]} 110 40 -side left -width 30
+note {MIP[3:0]} -110 40 -side right
+note {MTC[7:0]}
+note {MTL[7:0]}

@@ -17,3 +17,47 @@ mim CC Z OUT 33 33 "2.2 pF, sets GBW for the G = 100 bandwidth at ss_hot"
 
 # wire loads
 wire CW0 OUT 20f VSS
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+
+title -380 -230
+
+# rails
+link -net VDD -380,-160 300,-160
+link -net VSS -380,240 300,240
+port VDD -380,-160
+port VSS -380,240
+
+# output stage column
+at {MP[15:0]} 40 -90
+at {MN[3:0]}  40 170
+link {MP[15:0].S} y=-160
+link {MP[15:0].D} {MN[3:0].D}
+link {MN[3:0].S} y=240
+port VBP2 -380,-90
+link -380,-90 {MP[15:0].G}
+port S1 -380,170
+link -380,170 {MN[3:0].G}
+
+# Miller branch, mirrored top to bottom so that S1 sits at its foot
+at CC -160 30 2 1
+at RZ -160 130 2 1
+link CC.M 60,0
+link CC.P RZ.M
+label {CC.P dy=10} -net Z -side left
+link RZ.P y=170
+note CC -30 -5 -width 26
+note RZ -30 -40 -width 26
+
+# output and its wire load
+at CW0 220 60
+link -net OUT 60,0 300,0
+port OUT 300,0 -side right
+link CW0.P y=0
+link CW0.M y=240
+
+note {MP[15:0]}
+note {MN[3:0]}
+note CW0

@@ -12,10 +12,61 @@ fet {MN[3:0]} nfet_01v8 OUT S1 VSS VSS 5 0.5 "25 uA each, gm/ID 12"
 fet {MP[19:0]} pfet_01v8 OUT VBP2 VDD VDD 10 1 "bank's stage-2 unit, Vdsat under 0.14 V"
 
 # Miller branches, both to OUT
-res RZ1 S1 Z1 VSS 1 20 "7.2k, as in ota_stage2"
+res RZ1 S1 Z1 VSS 1 20 "6.7k, nulling resistor of each Miller branch"
 mim CC1 Z1 OUT 39 39 "3 pF, 6 pF in all for the 6 pF ADC load at feedback 1/2"
 res RZ2 S1 Z2 VSS 1 20 "as RZ1"
 mim CC2 Z2 OUT 39 39 "as CC1"
 
 # wire loads
 wire CW0 OUT 20f VSS
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+
+title -560 -230
+
+# rails
+link -net VDD -560,-160 300,-160
+link -net VSS -560,240 300,240
+port VDD -560,-160
+port VSS -560,240
+
+# output stage column
+at {MP[19:0]} 40 -90
+at {MN[3:0]}  40 170
+link {MP[19:0].S} y=-160
+link {MP[19:0].D} {MN[3:0].D}
+link {MN[3:0].S} y=240
+port VBP2 -560,-90
+link -560,-90 {MP[19:0].G}
+port S1 -560,170
+link -560,170 {MN[3:0].G}
+
+# Miller branches, mirrored top to bottom so that S1 sits at their feet
+at CC1 -340 30 2 1
+at RZ1 -340 130 2 1
+at CC2 -160 30 2 1
+at RZ2 -160 130 2 1
+link CC1.M CC2.M 60,0
+link CC1.P RZ1.M
+link CC2.P RZ2.M
+label {CC1.P dy=10} -net Z1 -side left
+label {CC2.P dy=10} -net Z2 -side left
+link RZ1.P y=170
+link RZ2.P y=170
+note CC1 -30 -5 -width 31
+note RZ1 -30 -40 -width 26
+note CC2 -30 -5
+note RZ2 -30 -40
+
+# output and its wire load
+at CW0 220 60
+link -net OUT 60,0 300,0
+port OUT 300,0 -side right
+link CW0.P y=0
+link CW0.M y=240
+
+note {MP[19:0]}
+note {MN[3:0]}
+note CW0

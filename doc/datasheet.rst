@@ -1,0 +1,376 @@
+=====================================================
+budge-proof programmable-gain instrumentation amplifier
+=====================================================
+
+1. Description
+==============
+
+budge-proof is an instrumentation amplifier IP for the SKY130 process with a
+gain of 10 or 100, selected by the RANGE pin. It takes a differential bridge
+signal at a common mode of 0.8 to 1.0 V and drives the sampling network of
+a microcontroller's SAR ADC around a 0.9 V reference. Its input offset is
+held below 1 mV sigma by matching alone, without chopping or trim. Every
+operating current is a ratio of identical unit transistors, every mirror is
+a wide-swing cascode whose reference branch carries the same cascode, and
+every matched pair takes its area from its share of the offset budget.
+
+The IP holds no clocked logic. RANGE drives a two-inverter buffer of
+transistors inside the gain string, so the IP has no logic testbench and no
+digital implementation flow.
+
+2. Block diagram and pins
+=========================
+
+2.1 Block diagram
+-----------------
+
+The amplifier is the three-op-amp circuit. A1 and A2 set the gain with one
+200-unit resistor string between their outputs, whose taps are sensed
+through transmission gates. A3 and the difference network remove the common
+mode and place the output around VREF.
+
+::
+
+   INP -1k-> (+)A1 --OUT1--+--[ gain_select: 200-unit string, TGs ]--+--OUT2-- A2(+) <-1k- INN
+              (-)<--FB1----+                                          +--FB2-->(-)
+   OUT1 --50k--> SUMP --50k--> VREF                  A3: (+) SUMP, (-) SUMN
+   OUT2 --50k--> SUMN --50k--> OUT --> ADC sampling network
+   IBIAS --> bias_bank --> VBN VBNC VBLC VBP VBPC VBP2 --> A1 A2 A3
+
+The gain is the ratio of the whole string to its middle section. The G = 100
+taps lie 99 units from each end and the G = 10 taps 90 units from each end.
+The transmission gates carry only the op-amps' gate current, so their
+on-resistance stays out of the DC gain.
+
+2.2 Pins
+--------
+
+The pins of the ina cell are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - INP, INN
+     - input
+     - differential input, common mode 0.8 to 1.0 V
+   * - VREF
+     - input
+     - output reference, 0.9 V from a low-impedance source
+   * - RANGE
+     - input
+     - high selects gain 100, low selects gain 10
+   * - IBIAS
+     - input
+     - bias reference, 10 uA sunk into the IP
+   * - OUT
+     - output
+     - VREF + G (INP - INN), full scale +-0.5 V
+
+3. Electrical characteristics
+=============================
+
+The rows below come from ``signoff run signoff/ina.toml`` in CI on commit
+COMMIT_CI. Each figure spans the five corners of the locked limits (tt
+1.8 V 27 C, ss 1.62 V at -40 and 85 C with high resistors and capacitors,
+ff 1.98 V at -40 and 85 C with low ones) and the input common modes of 0.8
+and 1.0 V where a row names them. The typical column is the tt corner. The
+input stage (ota_stage1) and the bias bank are simulated from their
+extracted layouts (capacitance only), the other cells from their schematic
+netlists with estimated wire loads. Inputs are driven through 1 kOhm each
+and OUT drives 2 pF of routing and a 4 pF sampling capacitor through the
+ADC's bootstrapped switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Offset sigma, input-referred
+     - G = 100, 30 mismatch samples at each corner
+     -
+     - 0.636
+     - 0.650
+     - mV
+     - extracted stage 1
+   * - Offset sigma, input-referred
+     - G = 100, 300 samples, tt and ss_cold (``make offset300``)
+     -
+     - 0.632
+     - 0.637
+     - mV
+     - extracted stage 1
+   * - Systematic offset, magnitude
+     - G = 100, no mismatch
+     -
+     - 0.68
+     - 1.11
+     - uV
+     - extracted stage 1
+   * - Gain error, G = 100
+     - end points at +-5 mV
+     - -0.223
+     - -0.150
+     - -0.128
+     - %
+     - extracted stage 1
+   * - Gain error, G = 10
+     - end points at +-50 mV
+     - -0.006
+     - 0.006
+     - 0.013
+     - %
+     - extracted stage 1
+   * - Gain error, G = 100, mismatch
+     - 30 samples at ss, 1.62 V
+     - -0.712
+     -
+     - 0.581
+     - %
+     - extracted stage 1
+   * - CMRR at DC
+     - G = 100, 0.8 to 1.0 V, worst of 30 samples
+     - 84.9
+     - 87.1
+     -
+     - dB
+     - extracted stage 1
+   * - -3 dB bandwidth, G = 100
+     - into the ADC load
+     - 181.6
+     - 250.8
+     - 341.2
+     - kHz
+     - extracted stage 1
+   * - -3 dB bandwidth, G = 10
+     - into the ADC load
+     - 1133
+     - 1582
+     - 2268
+     - kHz
+     - extracted stage 1
+   * - Phase margin, worst loop, G = 100
+     - A1, A2, A3 and the common-mode loop
+     - 62.2
+     - 74.0
+     -
+     - deg
+     - extracted stage 1
+   * - Phase margin, worst loop, G = 10
+     - as above
+     - 60.8
+     - 72.5
+     -
+     - deg
+     - extracted stage 1
+   * - Input noise density
+     - G = 100, 10 kHz, 1 kOhm sources included
+     -
+     - 36.3
+     - 39.3
+     - nV/rtHz
+     - extracted stage 1
+   * - Supply current
+     - tt, 1.8 V, 27 C
+     -
+     - 447
+     -
+     - uA
+     - extracted stage 1
+   * - Gain error on the ADC sample
+     - +-FS/2 in both ranges, from power-up, RANGE changed in the run
+     -
+     - 0.169
+     - 0.237
+     - %
+     - extracted stage 1
+   * - Settled output after IBIAS start
+     - G = 100, VDD already up
+     -
+     - 0.198
+     - 0.283
+     - %
+     - extracted stage 1
+
+The 30-sample offset figure is one draw seen at five corners, because
+sample k has the same seed at every corner, so the 300-sample figure is the
+better estimate. The full-scale gain error at G = 100 on 300 samples at
+ss_cold and ss_hot, 1.62 V, stays within -0.97 and 0.70 %
+(``make swing300``).
+
+4. Typical performance curves
+=============================
+
+The curves are drawn by ``make plots`` (``tools/plots.tcl``) from the model
+bench at every corner, the offset bench on 300 samples at tt and the model's
+full-scale sweep (``tools/linearity.tcl``).
+
+4.1 Gain against frequency
+--------------------------
+
+Both ranges at tt and at ss_hot, the slowest corner, from the transistor
+amplifier of the model bench (vcm 0.9 V, extracted stage 1).
+
+.. image:: plots/gain_frequency.png
+
+4.2 Input noise density
+-----------------------
+
+G = 100, input-referred, with the bench's 1 kOhm source resistors, from
+.noise on the transistor amplifier at tt and ss_hot and on the model at tt.
+
+.. image:: plots/noise_density.png
+
+4.3 Offset distribution
+-----------------------
+
+300 mismatch samples at tt, G = 100, extracted stage 1.
+
+.. image:: plots/offset_histogram.png
+
+4.4 Full-scale linearity
+------------------------
+
+The model's deviation from its best-fit line over full scale, in ppm of the
+output span, at tt and ss_cold, vcm 0.8 V. The figures of every corner are
+in doc/records/linearity.txt (``make linearity``).
+
+.. image:: plots/linearity.png
+
+4.5 Model against transistors
+-----------------------------
+
+.. image:: plots/model_frequency.png
+
+4.6 Layouts
+-----------
+
+The drawn cells, ota_stage1 (71.8 by 173.0 um) and bias_bank (58.8 by
+58.1 um), both with zero DRC errors and an LVS match.
+
+.. image:: plots/ota_stage1_layout.png
+
+.. image:: plots/bias_bank_layout.png
+
+4.7 Schematics
+--------------
+
+.. image:: plots/ota_stage1_schematic.png
+
+.. image:: plots/ota_stage2_schematic.png
+
+.. image:: plots/ota_stage2_a3_schematic.png
+
+.. image:: plots/bias_bank_schematic.png
+
+.. image:: plots/gain_select_schematic.png
+
+.. image:: plots/diff_network_schematic.png
+
+5. Application information
+==========================
+
+5.1 Driving the SAR ADC
+-----------------------
+
+OUT drives the ADC's sampling network directly. The benches load it with
+2 pF of routing and an nfet_01v8 switch (5/0.15 um) into a 4 pF MIM sampling
+capacitor, with the switch gate bootstrapped to OUT + VDD while tracking, as
+a SAR ADC's input switch is. The switch measured 103 to 244 Ohm over the
+corners, so the sampling network adds a pole near 160 MHz and the
+amplifier's own bandwidth sets the settling. A3 is compensated for this
+6 pF load at a feedback factor of one half. A heavier load needs a new
+stability check.
+
+5.2 Sampling timing
+-------------------
+
+The function bench holds the ADC sample 1 us into each hold and changes the
+input 0.5 us into a hold. A step of one full-scale swing (from +FS/2 to
+-FS/2, 0.5 V at OUT) at G = 100 with 11.5 us of tracking before the next
+hold, and a step of the same size at G = 10 with 7.5 us, both read within
+0.24 % of the ideal gain at every corner. At G = 100 the slowest corner has
+a time constant of about 0.9 us, so a track time of at least 8 us (nine
+time constants) is needed for 12-bit settling of a full-scale step.
+
+5.3 Changing RANGE
+------------------
+
+RANGE switches the sense taps only. No current flows in the string for the
+common mode, and the switches carry gate current alone, so a RANGE change
+moves OUT by the new gain times the input and settles as an input step
+does. The function bench changes RANGE together with an input step and
+holds the result within 0.24 % after 7.5 us. Allow the settling time of
+section 5.2 after a RANGE change before the next sample.
+
+5.4 Bias and supply
+-------------------
+
+IBIAS must sink 10 uA from a source of at least 10 MOhm output resistance.
+The IP has no self-biased block and draws its operating current only once
+IBIAS flows. With VDD up, the output settles within 0.28 % at every corner
+after IBIAS arrives (startup bench). VREF must be held by a source of at
+most 50 Ohm, since the difference network returns A3's feedback current
+into it.
+
+6. Behavioural model
+====================
+
+models/ina.va is a Verilog-A model of the whole amplifier, compiled by
+OpenVAF (``make models``). It is pin-compatible with the ina cell. Its three
+op-amps are macromodels with a DC gain, a dominant pole, a zero and a second
+pole pair, a smooth output clamp and white and flicker input noise. The
+gain string, sense switches, lead capacitors and difference network are the
+circuit's own resistors and capacitors, so the model's bandwidth follows
+from the op-amps and the network, never from the amplifier's own response.
+Input offset and a ratio error of the difference network (common-mode
+response) are parameters.
+
+The model bench (``benches/model.tcl``) fits every parameter at each corner
+from transistor simulations of the blocks: the op-amps' open-loop response
+on their own loads, their output swing, their input noise and input
+capacitance, and the string, switch and capacitor values. It then compares
+the model with the transistor amplifier on -3 dB bandwidth in both ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G = 100 model
+     - G = 100 transistors
+     - Error
+     - G = 10 model
+     - G = 10 transistors
+     - Error
+MODEL_TABLE
+
+7. Limitations
+==============
+
+- The output swing at 1.62 V limits the full-scale margin against offset.
+  A part whose offset is 3 sigma (1.9 mV) moves OUT by 0.19 V at G = 100, so
+  +FS then needs OUT near 1.6 V. On 300 samples at ss and 1.62 V no part
+  left +-1.5 % full-scale gain error, but the margin is smaller at the
+  lowest supply than at 1.8 V.
+- There is no chopping. Offset and 1/f noise are as drawn and matched, and
+  the flicker corner of the op-amp input noise is near 8 kHz (model bench
+  fit at tt).
+- The stretch row for offset sigma (0.5 mV) is missed: 0.650 mV on CI's 30
+  samples and 0.632 mV on 300 samples at tt. The design target of 0.6 mV on
+  300 samples is also missed (doc/margins.rst).
+- The tail cascodes of the op-amps keep 7 mV of saturation margin at an
+  input common mode of 0.8 V and -48 mV at A3's lowest input at ss_cold,
+  against a 50 mV design target. The tail units that set the current stay
+  saturated and every row is met (doc/design_notes.rst, note 10).
+- The model covers continuous-time behaviour only. Its output clamp and
+  anti-windup limiter are fitted to DC swing and do not model slew rate.

@@ -7,7 +7,11 @@ input-referred offset is held below 1 mV sigma by matching alone, with no
 chopping and no trim. Every operating current is a ratio of identical unit
 transistors, every mirror is a wide-swing cascode whose reference branch
 carries the same cascode, and every matched pair takes its area from its
-share of the offset budget.
+share of the offset budget. The datasheet is doc/datasheet.rst.
+
+The IP holds no clocked logic. RANGE drives a transistor-level buffer in the
+gain string, so there is no logic testbench and no digital implementation
+flow.
 
 ## 1. Block diagram
 
@@ -37,14 +41,21 @@ The cells are listed in the table below.
 | ina | SPICE | top level, ports VDD VSS INP INN VREF RANGE IBIAS OUT |
 
 The leaf schematics are written by `tools/schgen.tcl` from the device lists
-in `xschem/list/`, which carry the reason for every size. The two upper
+in `xschem/list/`, which carry the reason for every size and the placement
+of every device and wire, in signal-flow order. The two upper
 levels in `spice/` are hand-written. ota_stage1 and bias_bank are drawn by
 the Magic Tcl scripts in `layout/`, with the kit's device generators and
 hand-placed wiring. The input pair is a two-row common-centroid array with
 dummies at every row end, and the tail and PMOS source units are
-interdigitated on its axis. The layouts are shown in
-`doc/plots/ota_stage1_layout.png` and `doc/plots/bias_bank_layout.png`,
-made by `make plots` (`tools/layout_png.py`).
+interdigitated on its axis. The layouts and schematics are shown in `doc/plots/`, made by `make plots`
+(`tools/layout_png.py`, `tools/schematic_png.tcl`).
+
+`models/ina.va` is a Verilog-A model of the whole amplifier, compiled by
+OpenVAF. Its three op-amps are macromodels whose gain, poles, zero, swing,
+noise and input capacitance the model bench fits at each corner from
+transistor runs of the blocks, and its string, switches and capacitors are
+the circuit's own values from the same runs. The bench then compares its
+-3 dB bandwidth with the transistor amplifier's in both ranges.
 
 The drawn cells are listed in the table below, from their own sign-off
 configurations.
@@ -73,8 +84,10 @@ The figures below come from `signoff run signoff/ina.toml` on commit
 6e33323 (the CI run from a fresh clone). ota_stage1 and bias_bank are simulated from their extracted layouts
 (capacitance only), the other cells from their schematic netlists with
 estimated wire loads. signoff writes "on the schematic" beside every row
-while any cell of the configuration stays a schematic. No figure comes from
-a model. Each row is judged at the five corners of the locked limits (tt
+while any cell of the configuration stays a schematic. Only the two model
+rows involve the model. They hold the signed error of its -3 dB bandwidth,
+model over transistors less one, and the project rows hold its magnitude,
+because the locked rows bound it from above only. Each row is judged at the five corners of the locked limits (tt
 1.8 V 27 C, ss 1.62 V -40 and 85 C, ff 1.98 V -40 and 85 C), at input common
 modes of 0.8 and 1.0 V where the row asks for it. The margin column is the
 worst figure's distance from its limit.
@@ -93,12 +106,14 @@ worst figure's distance from its limit.
 | supply_current | 447 uA | at most 500 uA | 53 uA | tt | extracted stage 1 |
 | function_typical | 0.169 % | at most 1.5 % | 1.33 % | tt | extracted stage 1 |
 | function | 0.237 % | at most 1.5 % | 1.26 % | ss_hot | extracted stage 1 |
-| model_bandwidth_g100 | not measured | at most 15 % | | | model not built |
-| model_bandwidth_g10 | not measured | at most 15 % | | | model not built |
+| model_bandwidth_g100 | MODEL_G100 | at most 15 % | MODEL_G100_MARGIN | MODEL_G100_CORNER | model against extracted stage 1 |
+| model_bandwidth_g10 | MODEL_G10 | at most 15 % | MODEL_G10_MARGIN | MODEL_G10_CORNER | model against extracted stage 1 |
 | offset_sigma_stretch (stretch) | 0.650 mV, missed | at most 0.5 mV | -30 % | ff_cold | extracted stage 1 |
 | offset_systematic (stretch) | 1.1 uV | at most 100 uV | 99 % | ss_hot | extracted stage 1 |
 | startup (project row) | 0.283 % | at most 1.5 % | 1.22 % | ss_hot | extracted stage 1 |
 | gain_fs_mismatch_g100 (project row) | -0.712 % | +-1.5 % | 0.79 % | ss_hot, vcm 1.0, sample 7 | extracted stage 1 |
+| model_bandwidth_g100_magnitude (project row) | MODEL_ABS_G100 | at most 15 % | | MODEL_ABS_G100_CORNER | model against extracted stage 1 |
+| model_bandwidth_g10_magnitude (project row) | MODEL_ABS_G10 | at most 15 % | | MODEL_ABS_G10_CORNER | model against extracted stage 1 |
 
 "Extracted stage 1" stands for the extracted ota_stage1 and bias_bank with
 the other cells as schematics. The 30-sample offset sigma is one draw seen
@@ -124,8 +139,9 @@ make function
 make test
 ```
 
-`make test` netlists the leaf cells with xschem and draws the two layouts
-with Magic into `build/`, runs the tcltest cases in `tests/` and then
+`make test` netlists the leaf cells with xschem, draws the two layouts with
+Magic and compiles the model with OpenVAF into `build/`, runs the tcltest
+cases in `tests/` and then
 `signoff run` on every configuration in `signoff/` (ina, ota_stage1,
 bias_bank). It fails if any of them fails. CI runs `.ci/run`, which installs
 what it needs and calls `make test`.
@@ -137,7 +153,8 @@ The records below run outside CI and write into `doc/records/`.
 | `make offset300` | offset bench on 300 samples at tt and ss_cold |
 | `make swing300` | gain bench on 300 samples at ss_cold and ss_hot, vcm 0.8 and 1.0 V |
 | `make crossings` | offset, gain, bandwidth, stability and function at the six crossings of `sweeps/crossings.toml` |
-| `make plots` | PNG of each drawn cell into `doc/plots/` |
+| `make linearity` | full-scale endpoint and best-fit nonlinearity of the model at every corner, both ranges |
+| `make plots` | the datasheet's curves, layouts and schematics as PNG into `doc/plots/` |
 
 ## 5. Tools
 
@@ -148,8 +165,10 @@ The project needs the tools below, as installed on the build machine.
 | signoff | the sign-off command. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on `signoff/pending`. |
 | xschem | netlists the leaf schematics |
 | Magic, netgen | draw the layouts in batch; signoff runs them for DRC, extraction and LVS |
-| ngspice 45 | every bench |
-| tclsh 8.6 with tcltest | the schematic generator and the tests |
+| ngspice 45 | every bench, with the model loaded as OSDI |
+| OpenVAF (OpenVAF-reloaded, `openvaf`) | compiles `models/ina.va` |
+| tclsh 8.6 with tcltest | the schematic generator, the model bench, the measurements and the tests |
+| ImageMagick `convert`, DejaVu fonts | render the plots of `tools/plot.tcl` and the schematic pictures |
 | KLayout Python module ($PYTHON_EXE) | the layout pictures of `make plots` |
 | SKY130 PDK (sky130A under PDK_ROOT) | devices, models, xschem symbols and Magic technology |
 
@@ -161,10 +180,11 @@ The repository is laid out as below.
 |---|---|
 | `xschem/list/`, `xschem/` | device lists and the leaf schematics generated from them |
 | `layout/` | Magic Tcl scripts of the drawn cells |
-| `tools/` | schematic generator and layout picture script |
+| `models/` | Verilog-A model |
+| `tools/` | schematic generator, measurement and plot libraries, linearity sweep, plot and picture scripts |
 | `spice/` | hand-written ota and ina |
-| `benches/` | one ngspice deck a bench, the shared fixture, the device replicas and the probe copy of ina |
+| `benches/` | one ngspice deck a bench, the model bench and its decks, the shared fixture, the device replicas and the probe copy of ina |
 | `signoff/` | configurations, locked limits and open items |
 | `sweeps/` | configuration of the corner crossings |
-| `tests/` | tcltest cases, their inputs and the planted fault |
-| `doc/` | design review, design notes, margins, crossings, records and plots |
+| `tests/` | tcltest cases, their inputs and the planted faults |
+| `doc/` | datasheet, design review, design notes, margins, crossings, records and plots |
