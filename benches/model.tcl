@@ -187,19 +187,15 @@ proc figure {name value} {
   puts [format "%-26s = %.6g" $name $value]
 }
 
-# op-amp fits
-figure fit_a0_db            [expr {20 * log10([dict get $a12 a0])}]
-figure fit_gbw_mhz          [expr {[dict get $a12 gbw] / 1e6}]
-figure fit_z_mhz            [expr {[dict get $a12 z] / 1e6}]
-figure fit_p2_mhz           [expr {[dict get $a12 p2] / 1e6}]
-figure fit_q2               [dict get $a12 q]
-figure fit_rms              [dict get $a12 rms]
-figure fit_a0_3_db          [expr {20 * log10([dict get $a3 a0])}]
-figure fit_gbw_3_mhz        [expr {[dict get $a3 gbw] / 1e6}]
-figure fit_z_3_mhz          [expr {[dict get $a3 z] / 1e6}]
-figure fit_p2_3_mhz         [expr {[dict get $a3 p2] / 1e6}]
-figure fit_q2_3             [dict get $a3 q]
-figure fit_rms_3            [dict get $a3 rms]
+# op-amp fits, A1 and A2 bare, A3 with the suffix _3
+foreach {fit suffix} [list $a12 "" $a3 _3] {
+  figure fit_a0${suffix}_db   [expr {20 * log10([dict get $fit a0])}]
+  figure fit_gbw${suffix}_mhz [expr {[dict get $fit gbw] / 1e6}]
+  figure fit_z${suffix}_mhz   [expr {[dict get $fit z] / 1e6}]
+  figure fit_p2${suffix}_mhz  [expr {[dict get $fit p2] / 1e6}]
+  figure fit_q2${suffix}      [dict get $fit q]
+  figure fit_rms${suffix}     [dict get $fit rms]
+}
 figure fit_cin_pf           [expr {$cin * 1e12}]
 figure fit_cdiff_pf         [expr {$cdiff * 1e12}]
 figure fit_cdiff_3_pf       [expr {$cdiff3 * 1e12}]

@@ -76,7 +76,8 @@ The pins of the ina cell are listed in the table below.
 =============================
 
 The rows below come from ``signoff run signoff/ina.toml`` in CI on commit
-COMMIT_CI. Each figure spans the five corners of the locked limits (tt
+6e33323. The leaf netlists have not changed since, because the schematics
+were redrawn with every device, net and instance order kept. Each figure spans the five corners of the locked limits (tt
 1.8 V 27 C, ss 1.62 V at -40 and 85 C with high resistors and capacitors,
 ff 1.98 V at -40 and 85 C with low ones) and the input common modes of 0.8
 and 1.0 V where a row names them. The typical column is the tt corner. The
@@ -352,7 +353,72 @@ the model with the transistor amplifier on -3 dB bandwidth in both ranges.
      - G = 10 model
      - G = 10 transistors
      - Error
-MODEL_TABLE
+   * - tt
+     - 251.7
+     - 255.4
+     - -1.5
+     - 1607
+     - 1596
+     - +0.7
+   * - ss_cold
+     - 203.2
+     - 203.9
+     - -0.3
+     - 1243
+     - 1239
+     - +0.3
+   * - ss_hot
+     - 176.9
+     - 184.8
+     - -4.2
+     - 1121
+     - 1143
+     - -1.9
+   * - ff_cold
+     - 348.0
+     - 341.0
+     - +2.1
+     - 2340
+     - 2264
+     - +3.3
+   * - ff_hot
+     - 263.2
+     - 269.4
+     - -2.3
+     - 1953
+     - 1966
+     - -0.7
+
+The table above comes from ``signoff sim signoff/ina.toml model`` at every
+corner on commit ff1170a (run by ``make plots``), with the input stage and
+the bias bank extracted. Bandwidths are in kHz and errors in percent, model
+over transistors less one. The specification allows 15 % either way.
+
+The model's input noise at 10 kHz, G = 100, reads 30 to 36 nV/rtHz over the
+corners against 34 to 39 nV/rtHz for the transistors in the same run, and
+its full-scale gain error at G = 100 reads -0.16 to -0.33 % against -0.13 to
+-0.22 % for the transistors, because its op-amp gain is fitted on a heavier
+load than A1 and A2 see at DC. The model is meant for bandwidth, settling
+and system simulation, not for sub-0.1 % gain accuracy.
+
+Two planted circuit faults check that the benches see slips in the
+circuit. Each is a patch applied to a copy by the sign-off's fault check.
+The figures below come from the model, bandwidth and gain benches run on a
+patched copy of the tree of commit ff1170a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row that fails
+     - Figure without and with the fault
+   * - Miller capacitor of A1 and A2 drawn 47 by 47 um (twice the area)
+     - bandwidth_g100
+     - ss_hot: fitted GBW 23.9 to 11.9 MHz, model G = 100 bandwidth 176.9 to
+       95.7 kHz, transistors 184.8 to 101.2 kHz
+   * - G = 100 tap on the A1 side one string unit off (N98)
+     - gain_error_g100
+     - tt: -0.149 to -33.4 %
 
 7. Limitations
 ==============
@@ -363,8 +429,8 @@ MODEL_TABLE
   left +-1.5 % full-scale gain error, but the margin is smaller at the
   lowest supply than at 1.8 V.
 - There is no chopping. Offset and 1/f noise are as drawn and matched, and
-  the flicker corner of the op-amp input noise is near 8 kHz (model bench
-  fit at tt).
+  the flicker corner of the op-amp input noise lies at 7 to 11 kHz over the
+  corners (model bench fit).
 - The stretch row for offset sigma (0.5 mV) is missed: 0.650 mV on CI's 30
   samples and 0.632 mV on 300 samples at tt. The design target of 0.6 mV on
   300 samples is also missed (doc/margins.rst).

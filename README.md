@@ -81,7 +81,9 @@ The pins of ina are listed in the table below.
 ## 3. Results
 
 The figures below come from `signoff run signoff/ina.toml` on commit
-6e33323 (the CI run from a fresh clone). ota_stage1 and bias_bank are simulated from their extracted layouts
+6e33323 (the CI run from a fresh clone), whose leaf netlists are unchanged
+since, and the model rows from `signoff sim signoff/ina.toml model` at every
+corner on commit ff1170a. ota_stage1 and bias_bank are simulated from their extracted layouts
 (capacitance only), the other cells from their schematic netlists with
 estimated wire loads. signoff writes "on the schematic" beside every row
 while any cell of the configuration stays a schematic. Only the two model
@@ -106,14 +108,14 @@ worst figure's distance from its limit.
 | supply_current | 447 uA | at most 500 uA | 53 uA | tt | extracted stage 1 |
 | function_typical | 0.169 % | at most 1.5 % | 1.33 % | tt | extracted stage 1 |
 | function | 0.237 % | at most 1.5 % | 1.26 % | ss_hot | extracted stage 1 |
-| model_bandwidth_g100 | MODEL_G100 | at most 15 % | MODEL_G100_MARGIN | MODEL_G100_CORNER | model against extracted stage 1 |
-| model_bandwidth_g10 | MODEL_G10 | at most 15 % | MODEL_G10_MARGIN | MODEL_G10_CORNER | model against extracted stage 1 |
+| model_bandwidth_g100 | 2.08 % (signed, -4.24 to 2.08 %) | at most 15 % | 12.9 % | ff_cold | model against extracted stage 1 |
+| model_bandwidth_g10 | 3.35 % (signed, -1.92 to 3.35 %) | at most 15 % | 11.7 % | ff_cold | model against extracted stage 1 |
 | offset_sigma_stretch (stretch) | 0.650 mV, missed | at most 0.5 mV | -30 % | ff_cold | extracted stage 1 |
 | offset_systematic (stretch) | 1.1 uV | at most 100 uV | 99 % | ss_hot | extracted stage 1 |
 | startup (project row) | 0.283 % | at most 1.5 % | 1.22 % | ss_hot | extracted stage 1 |
 | gain_fs_mismatch_g100 (project row) | -0.712 % | +-1.5 % | 0.79 % | ss_hot, vcm 1.0, sample 7 | extracted stage 1 |
-| model_bandwidth_g100_magnitude (project row) | MODEL_ABS_G100 | at most 15 % | | MODEL_ABS_G100_CORNER | model against extracted stage 1 |
-| model_bandwidth_g10_magnitude (project row) | MODEL_ABS_G10 | at most 15 % | | MODEL_ABS_G10_CORNER | model against extracted stage 1 |
+| model_bandwidth_g100_magnitude (project row) | 4.24 % | at most 15 % | 10.8 % | ss_hot | model against extracted stage 1 |
+| model_bandwidth_g10_magnitude (project row) | 3.35 % | at most 15 % | 11.7 % | ff_cold | model against extracted stage 1 |
 
 "Extracted stage 1" stands for the extracted ota_stage1 and bias_bank with
 the other cells as schematics. The 30-sample offset sigma is one draw seen
@@ -122,6 +124,19 @@ at five corners, because sample k has the same seed at every corner. The
 ss_cold (doc/records/offset_300.txt). On 300 samples at ss_cold and ss_hot,
 1.62 V, the full-scale gain error at gain 100 stays within -0.97 and 0.70 %,
 so no part leaves +-1.5 % (`make swing300`, doc/records/swing_300.txt).
+The model's full-scale nonlinearity stays under 0.006 % of the output span
+(end point and best fit) at every corner in both ranges
+(`make linearity`, doc/records/linearity.txt).
+
+The planted faults are listed below. Each is a patch that signoff applies
+to a copy of the project, and each must fail its check.
+
+| fault | configuration | check that fails | figure without and with it |
+|---|---|---|---|
+| Miller capacitor of A1 and A2 at twice its area | ina | bandwidth_g100 | ss_hot: 184.8 to 101.2 kHz; the model's fitted GBW 23.9 to 11.9 MHz and its bandwidth 176.9 to 95.7 kHz |
+| G = 100 tap on the A1 side one string unit off | ina | gain_error_g100 | tt: -0.149 to -33.4 % |
+| one input-pair row's gate on the wrong side | ota_stage1 | lvs | LVS mismatch |
+
 The crossings of process, supply, temperature and passives are in
 doc/crossings.rst, the design margins and their attempts in
 doc/margins.rst, the review cases in doc/design_review.rst and the design
