@@ -6,6 +6,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools measure.tcl]
+source [file join $root tools ngspice.tcl]
 
 # ---------------------------------------------------------------------------
 # Corner and files
@@ -28,9 +29,7 @@ if {![file exists $osdi]} {
 # Simulation
 # ---------------------------------------------------------------------------
 
-# Write DECK.sp from a title and include lines, run ngspice in the run
-# folder, where its tables land, and fail on any error line or a non-zero
-# exit.
+# Write DECK.sp from a title and include lines and run it in the run folder.
 proc simulate {deck title includes {control ""}} {
   global runDir
   set path [file join $runDir $deck.sp]
@@ -44,20 +43,7 @@ proc simulate {deck title includes {control ""}} {
   }
   puts $channel ".end"
   close $channel
-
-  set log [file join $runDir $deck.log]
-  set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $runDir $path >& $log} message]
-  set channel [open $log]
-  set text [read $channel]
-  close $channel
-  if {$status} {
-    error "$deck: ngspice failed: $message"
-  }
-  foreach line [split $text \n] {
-    if {[regexp -nocase {^\s*error|aborted|singular matrix|timestep too small} $line]} {
-      error "$deck: $line"
-    }
-  }
+  ngspice::run $path $runDir
 }
 
 # the single row of an operating-point table, as a dict

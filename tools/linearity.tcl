@@ -9,12 +9,15 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools measure.tcl]
+source [file join $root tools ngspice.tcl]
 
 lassign $argv corner runDir outDir
 if {[llength $argv] != 3} {
   puts stderr "usage: tclsh tools/linearity.tcl CORNER RUN_FOLDER OUT_FOLDER"
   exit 2
 }
+set runDir [file normalize $runDir]
+set outDir [file normalize $outDir]
 set osdi [file join $root build models ina.osdi]
 foreach path [list $osdi [file join $runDir header.spice] [file join $runDir model_card.spice]] {
   if {![file exists $path]} {
@@ -63,9 +66,8 @@ wrdata $table vout
 .end"
   close $channel
 
-  if {[catch {exec ngspice -b $deck >& $deck.log} message]} {
-    error "ngspice failed on $deck: $message"
-  }
+  file delete $table
+  ngspice::run $deck $outDir
   set data [measure::read_table $table {v-sweep vout}]
   set inputs [dict get $data v-sweep]
   set outputs [dict get $data vout]

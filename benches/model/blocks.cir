@@ -63,14 +63,12 @@ set wr_singlescale
 set wr_vecnames
 save all
 
-* network values and operating points
+* network values
 op
 let runit = 0.1 / abs(i(vrt1)) / 200
 let ron100 = (v(swf1) - v(xgs.n99)) / 10u
 let rdiff = 0.05 / abs(i(vdn1))
-let olo_dc = v(olo)
-let a3o_dc = v(a3o)
-wrdata network.txt runit ron100 rdiff olo_dc a3o_dc
+wrdata network.txt runit ron100 rdiff
 
 * open-loop responses, currents into the follower input and the networks
 ac dec 20 1 1G

@@ -196,7 +196,7 @@ The repository is laid out as below.
 | `xschem/list/`, `xschem/` | device lists and the leaf schematics generated from them |
 | `layout/` | Magic Tcl scripts of the drawn cells |
 | `models/` | Verilog-A model |
-| `tools/` | schematic generator, measurement and plot libraries, linearity sweep, plot and picture scripts |
+| `tools/` | schematic generator, measurement, plot and ngspice-run libraries, linearity sweep, plot and picture scripts |
 | `spice/` | hand-written ota and ina |
 | `benches/` | one ngspice deck a bench, the model bench and its decks, the shared fixture, the device replicas and the probe copy of ina |
 | `signoff/` | configurations, locked limits and open items |
