@@ -1,6 +1,6 @@
 budge-proof wake-up bench
 * ---------------------------------------------------------------------------
-* wake.sp  wake-up time after EN rises
+* wake.sp  wake-up time, peak supply current and VBN overshoot after EN rises
 * ---------------------------------------------------------------------------
 
 .include fixture.spice
@@ -8,6 +8,7 @@ budge-proof wake-up bench
 .param vcm=0.9
 .param vd100=2.5m
 .param wake=20u stop=60u
+.param en_rise=1n
 
 * supplies up, EN low until wake
 vdd       vdd       0  {vdd}
@@ -19,14 +20,14 @@ vinp      inp_src   0  {vcm+vd100/2}
 vinn      inn_src   0  {vcm-vd100/2}
 vvref     vref_src  0  0.9
 vrange    range_src 0  {vdd}
-ven       en_src    0  pwl(0 0 {wake} 0 {wake+1n} {vdd})
+ven       en_src    0  pwl(0 0 {wake} 0 {wake+en_rise} {vdd})
 vtrack    track     0  1
 
 .tran 10n {stop} 0 50n
 
 .control
 set num_threads = 1
-save out vdd en_src
+save out vdd en_src i(vdd) xdut.vbn
 run
 
 * EN edge
@@ -40,6 +41,15 @@ let deviation = abs(v(out) - final)
 meas tran settled when deviation=1m cross=last
 let wake_us = 1e6 * (settled - woke)
 print wake_us
+
+* peak supply current from EN's edge on, and VBN's peak over its final level
+let idd = -i(vdd)
+meas tran idd_peak max idd from=$&woke
+let peak_ma = 1e3 * idd_peak
+meas tran vbn_peak max v(xdut.vbn) from=$&woke
+let vbn_mv = 1e3 * vbn_peak
+let vbn_over_mv = 1e3 * (vbn_peak - v(xdut.vbn)[last])
+print peak_ma vbn_mv vbn_over_mv
 .endc
 
 .end

@@ -306,14 +306,6 @@ MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 text_size_0=0 text_size_1=0 text_size_2=0}
-C {capa.sym} -150 770 0 0 {name=CW0
-m=1
-value=20f
-text_size_0=0 text_size_1=0 text_size_6=0}
-C {capa.sym} 150 770 0 1 {name=CW1
-m=1
-value=20f
-text_size_0=0 text_size_1=0 text_size_6=0}
 C {lab_pin.sym} -180 65.0 0 1 {name=l1 sig_type=std_logic lab=RA_1 text_size_0=0.18}
 C {lab_pin.sym} -180 135.0 0 1 {name=l2 sig_type=std_logic lab=RA_2 text_size_0=0.18}
 C {lab_pin.sym} -180 205.0 0 1 {name=l3 sig_type=std_logic lab=RA_3 text_size_0=0.18}
@@ -394,18 +386,14 @@ N 400 280 400 270 {lab=RD_6}
 N 400 210 400 200 {lab=RD_7}
 N 400 140 400 130 {lab=RD_8}
 N 400 70 400 60 {lab=RD_9}
-N 150 730 70 730 {lab=SUMN}
-N 150 740 150 730 {lab=SUMN}
 N 180 690 180 730 {lab=SUMN}
-N 180 730 150 730 {lab=SUMN}
+N 180 730 70 730 {lab=SUMN}
 N 400 690 400 730 {lab=SUMN}
 N 400 730 180 730 {lab=SUMN}
 N 540 375 540 730 {lab=SUMN}
 N 540 730 400 730 {lab=SUMN}
-N -150 730 -70 730 {lab=SUMP}
-N -150 740 -150 730 {lab=SUMP}
 N -180 690 -180 730 {lab=SUMP}
-N -180 730 -150 730 {lab=SUMP}
+N -180 730 -70 730 {lab=SUMP}
 N -400 690 -400 730 {lab=SUMP}
 N -400 730 -180 730 {lab=SUMP}
 N -540 375 -540 730 {lab=SUMP}
@@ -414,17 +402,13 @@ N -400 -40 -540 -40 {lab=VREF}
 N -400 0 -400 -40 {lab=VREF}
 N -540 -40 -660 -40 {lab=VREF}
 N -540 315 -540 -40 {lab=VREF}
-N -150 800 -150 830 {lab=VSS}
-N -150 830 150 830 {lab=VSS}
 N -200 30 -200 660 {lab=VSS}
 N -200 660 -200 830 {lab=VSS}
-N -200 830 -150 830 {lab=VSS}
+N -200 830 200 830 {lab=VSS}
 N -420 660 -420 30 {lab=VSS}
 N -420 660 -420 830 {lab=VSS}
 N -420 830 -200 830 {lab=VSS}
 N -660 830 -420 830 {lab=VSS}
-N 150 800 150 830 {lab=VSS}
-N 150 830 200 830 {lab=VSS}
 N 200 30 200 660 {lab=VSS}
 N 200 660 200 830 {lab=VSS}
 N 200 830 420 830 {lab=VSS}
@@ -449,5 +433,3 @@ inputs balanced} -555 390 0 1 0.2 0.2 {layer=14}
 T {1.3 pF, cancels A3
 input capacitance
 against 25 kOhm} 555 390 0 0 0.2 0.2 {layer=14}
-T {wire load estimate} -135 792 0 0 0.2 0.2 {layer=14}
-T {wire load estimate} 135 792 0 1 0.2 0.2 {layer=14}

@@ -55,7 +55,7 @@ spiceprefix=X
 text_size_1=0 text_size_2=0 text_size_3=0 text_size_4=0 text_size_7=0}
 C {sky130_fd_pr/res_high_po.sym} -160 130 2 1 {name=RZ
 W=1
-L=16
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -101,8 +101,9 @@ N -160 60 -160 100 {lab=Z}
 T {ota_stage2} -380 -230 0 0 0.4 0.4 {}
 T {2.2 pF, sets GBW for the G
 = 100 bandwidth at ss_hot} -190 25 0 1 0.2 0.2 {layer=14}
-T {5.7k, LHP zero near 16
-MHz, 1/gm2 is 1.1k} -190 90 0 1 0.2 0.2 {layer=14}
+T {7.0k, LHP zero below GBW
+at ss with low R, 1/gm2 is
+1.1k} -190 90 0 1 0.2 0.2 {layer=14}
 T {bank's stage-2 unit, Vdsat under
 0.14 V} 70 -60 0 0 0.2 0.2 {layer=14}
 T {20 uA each, gm/ID 12} 70 200 0 0 0.2 0.2 {layer=14}

@@ -55,7 +55,7 @@ spiceprefix=X
 text_size_1=0 text_size_2=0 text_size_3=0 text_size_4=0 text_size_7=0}
 C {sky130_fd_pr/res_high_po.sym} -340 130 2 1 {name=RZ1
 W=1
-L=20
+L=24
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -69,7 +69,7 @@ spiceprefix=X
 text_size_0=0 text_size_1=0 text_size_2=0}
 C {sky130_fd_pr/res_high_po.sym} -160 130 2 1 {name=RZ2
 W=1
-L=20
+L=24
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -121,7 +121,7 @@ N -160 60 -160 100 {lab=Z2}
 T {ota_stage2_a3} -560 -230 0 0 0.4 0.4 {}
 T {3 pF, 6 pF in all for the 6 pF
 ADC load at feedback 1/2} -370 25 0 1 0.2 0.2 {layer=14}
-T {6.7k, nulling resistor of
+T {8.0k, nulling resistor of
 each Miller branch} -370 90 0 1 0.2 0.2 {layer=14}
 T {as CC1} -190 25 0 1 0.2 0.2 {layer=14}
 T {as RZ1} -190 90 0 1 0.2 0.2 {layer=14}

@@ -19,9 +19,6 @@ foreach {arm from to} {RA IN1 SUMP  RB SUMP VREF  RC IN2 SUMN  RD SUMN OUT} {
 mim CF SUMN OUT 25 25 "1.3 pF, cancels A3 input capacitance against 25 kOhm"
 mim CP SUMP VREF 25 25 "twin keeps the two inputs balanced"
 
-# wire loads
-wire CW0 SUMP 20f VSS
-wire CW1 SUMN 20f VSS
 
 # ---------------------------------------------------------------------------
 # Drawing
@@ -80,12 +77,3 @@ link CF.P y=730
 link CF.M y=-40
 note CF 15 45 -side right -width 20
 
-# wire loads
-at CW0 -150 770
-at CW1  150 770 0 1
-link CW0.P y=730
-link CW1.P y=730
-link CW0.M y=830
-link CW1.M y=830
-note CW0 15 22
-note CW1 -15 22

@@ -15,9 +15,9 @@ for {set i 0} {$i < 200} {incr i} {
 
 # RANGE buffer
 fet MI1N nfet_01v8 RANGEB RANGE VSS VSS 1 0.15 "minimum inverter"
-fet MI1P pfet_01v8 RANGEB RANGE VDD VDD 2 0.15 "twice n for equal edges"
+fet MI1P pfet_01v8 RANGEB RANGE VDD VDD 2 0.5 "L 0.5 um, off-leakage 0.005 nA at ff_hot"
 fet MI2N nfet_01v8 RANGEP RANGEB VSS VSS 1 0.15 "as MI1N"
-fet MI2P pfet_01v8 RANGEP RANGEB VDD VDD 2 0.15 "as MI1P"
+fet MI2P pfet_01v8 RANGEP RANGEB VDD VDD 2 0.5 "as MI1P"
 
 # sense switches, gate current only
 fet MS100N1 nfet_01v8_lvt FB1 RANGEP N99 VSS 10 0.35 "lvt, 0.9-1.4 kOhm at ss_cold"
@@ -32,14 +32,6 @@ fet MS10P2 pfet_01v8_lvt FB2 RANGEP N110 VDD 10 0.35 "as MS100P1"
 # lead capacitors, near the pair's input capacitance
 mim CL1 OUT1 FB1 27 27 "1.5 pF, cancels tap R against the pair gate"
 mim CL2 OUT2 FB2 27 27 "as CL1"
-
-# wire loads
-wire CW0 FB1 20f VSS
-wire CW1 FB2 20f VSS
-wire CW2 N99 10f VSS
-wire CW3 N101 10f VSS
-wire CW4 N90 10f VSS
-wire CW5 N110 10f VSS
 
 # ---------------------------------------------------------------------------
 # Drawing
@@ -144,25 +136,3 @@ label {-840,1850} -net RANGEB -side above
 link -net RANGEP -550,1850 -480,1850
 label {-480,1850} -side right -net RANGEP
 
-# wire loads
-at CW0 -250 1710
-at CW1  250 1710 0 1
-at CW2 -100 1510
-at CW3  100 1510 0 1
-at CW4 -500 1480
-at CW5  500 1480 0 1
-link CW0.P y=1650
-link CW1.P y=1650
-link CW2.P y=1480
-link CW3.P y=1480
-link CW4.P y=1450
-link CW5.P y=1450
-foreach {load side} {CW0 left CW1 right CW2 left CW3 right CW4 left CW5 right} {
-  label $load.M -net VSS -side $side
-}
-note CW0
-note CW1
-note CW2 -15 -20 -side left
-note CW3 15 -20 -side right
-note CW4
-note CW5

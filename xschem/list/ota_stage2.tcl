@@ -16,7 +16,7 @@ fet {MP[15:0]} pfet_01v8 OUT VBP2 VDD VDD 10 1 "bank's stage-2 unit, Vdsat under
 fet MK nfet_01v8 S1 ENB VSS VSS 1 0.5 "short drain, 1 fF on S1"
 
 # Miller branch
-res RZ S1 Z VSS 1 16 "5.7k, LHP zero near 16 MHz, 1/gm2 is 1.1k"
+res RZ S1 Z VSS 1 20 "7.0k, LHP zero below GBW at ss with low R, 1/gm2 is 1.1k"
 mim CC Z OUT 33 33 "2.2 pF, sets GBW for the G = 100 bandwidth at ss_hot"
 
 # wire loads

@@ -16,9 +16,9 @@ fet {MP[19:0]} pfet_01v8 OUT VBP2 VDD VDD 10 1 "bank's stage-2 unit, Vdsat under
 fet MK nfet_01v8 S1 ENB VSS VSS 1 0.5 "short drain, 1 fF on S1"
 
 # Miller branches, both to OUT
-res RZ1 S1 Z1 VSS 1 20 "6.7k, nulling resistor of each Miller branch"
+res RZ1 S1 Z1 VSS 1 24 "8.0k, nulling resistor of each Miller branch"
 mim CC1 Z1 OUT 39 39 "3 pF, 6 pF in all for the 6 pF ADC load at feedback 1/2"
-res RZ2 S1 Z2 VSS 1 20 "as RZ1"
+res RZ2 S1 Z2 VSS 1 24 "as RZ1"
 mim CC2 Z2 OUT 39 39 "as CC1"
 
 # wire loads
