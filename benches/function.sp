@@ -43,7 +43,7 @@ vtrack  track     0  pwl(0 1 {hold1} 1 {hold1+1n} 0 {track2} 0 {track2+1n} 1
 
 .control
 set num_threads = 1
-save samp track inp_src inn_src out
+save samp track inp_src inn_src out i(vdd) xdut.vbn
 run
 
 * held samples, 1 us into each hold
@@ -70,6 +70,15 @@ let gain_err_g100_pct = 100*((samp1 - samp2)/(100*(vd1 - vd2)) - 1)
 let gain_err_g10_pct = 100*((samp3 - samp4)/(10*(vd3 - vd4)) - 1)
 let gain_err_pct = max(abs(gain_err_g100_pct), abs(gain_err_g10_pct))
 print gain_err_g100_pct gain_err_g10_pct gain_err_pct
+
+* power-up: peak supply current and VBN's peak over its level at the first hold
+let idd = -i(vdd)
+meas tran powerup_idd max idd to=$&hold1
+let powerup_peak_ma = 1e3 * powerup_idd
+meas tran powerup_vbn max v(xdut.vbn) to=$&hold1
+meas tran settled_vbn find v(xdut.vbn) at=$&hold1
+let powerup_vbn_over_mv = 1e3 * (powerup_vbn - settled_vbn)
+print powerup_peak_ma powerup_vbn_over_mv
 .endc
 
 .end

@@ -7,6 +7,7 @@ budge-proof shutdown bench
 
 .param vcm=0.9
 .param vd100=2.5m
+.param range=1
 
 * supplies up, EN low throughout
 vdd       vdd       0  {vdd}
@@ -17,7 +18,7 @@ iref      pref      0  {ibias_ref}
 vinp      inp_src   0  {vcm+vd100/2}
 vinn      inn_src   0  {vcm-vd100/2}
 vvref     vref_src  0  0.9
-vrange    range_src 0  {vdd}
+vrange    range_src 0  {range*vdd}
 ven       en_src    0  0
 vtrack    track     0  1
 

@@ -20,13 +20,17 @@ iref      pref      0        {ibias_ref}
 
 .control
 set num_threads = 1
-save vdd#branch
+save vdd#branch vpin#branch
 tran 100n 100u
 
 * mean current drawn from vdd, well after the ramp
 meas tran vdd_current avg i(vdd) from=60u to=100u
 let idd_ua = -1e6 * vdd_current
-print idd_ua
+
+* with the IBIAS pin's own current counted
+meas tran pin_current avg i(vpin) from=60u to=100u
+let idd_ibias_ua = idd_ua + 1e6 * pin_current
+print idd_ua idd_ibias_ua
 .endc
 
 .end

@@ -10,7 +10,9 @@ that was found and the change that removed it. Notes 1 to 5 come from the
 first cut, with figures from single op-amp or bias-bank decks on the
 schematic netlists at tt, 1.8 V, 27 C unless a note says otherwise. Notes 6
 to 11 come from the second step and name their runs, and so do notes 13 to
-19, which come from the offset, tail-cascode and shutdown step.
+19, which come from the offset, tail-cascode and shutdown step, and notes 20
+on, which come from the repairs of the fourth review and the remaining
+leaves' layouts.
 
 1. VBNC left floating
 ---------------------
@@ -385,3 +387,111 @@ sampling error, so the sum holds. Before the resize the same sum gave the
 pair 0.318 mV, the PMOS sources 0.196 mV and the load 0.174 mV (case 39 of
 the design review). The first resize, pair units 84/3 um, read 0.443 mV at
 tt (schematic) but cost the phase margin (note 13).
+
+20. Common-mode loop at 54.7 deg at ss_hot_low_rc
+-------------------------------------------------
+
+With the wire-load estimates on S1 (30 fF), OUT1 and OUT2 (100 fF) and FB1
+and FB2 (20 fF), the common-mode loop of A1 and A2 read 54.69 deg at
+ss_hot_low_rc (vcm 0.8 V, gain 10) and A3's loop 57.83 deg. In the common
+mode the string carries no current, so A1 and A2 are unity-gain followers
+and the lead capacitors do nothing for this loop. Slow devices at 85 C give
+a low second pole (gm2 over the load), while low R and C give a small
+Miller capacitor and a small poly nulling resistor, whose zero then sits
+well above the second pole. Each lever was tried on the stability bench
+(ss_hot_low_rc, tt, ss_cold, ss_hot and ff_hot, vcm 0.8 and 1.0 V), the
+bandwidth bench at ss_hot and the supply bench at tt, with the stage-2
+netlist edited and every other cell as in CI (stage 1 and the bank
+extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - A1 and A2 stage 2
+     - worst PM, deg
+     - worst gain margin, dB
+     - G = 100 bandwidth at ss_hot, kHz
+     - supply at tt, uA
+   * - as before, RZ 1/16 um (5.7 kOhm), CC 2.2 pF
+     - 54.69
+     - 8.92 (ss_cold)
+     - 177.1
+     - 456.4
+   * - CC 35 by 35 um (2.5 pF)
+     - 57.48
+     - 9.09
+     - 163.2
+     - 456.4
+   * - 18 source units instead of 16
+     - 55.44
+     - 8.90
+     - 177.4
+     - 476.2
+   * - 18 source units and RZ 1/18 um
+     - 58.25
+     - 7.86
+     - 177.1
+     - 476.2
+   * - RZ 1/18 um (6.4 kOhm)
+     - 57.51
+     - 7.87
+     - 176.9
+     - 456.4
+   * - RZ 1/20 um (7.0 kOhm)
+     - 60.23
+     - 6.90
+     - 176.6
+     - 456.4
+   * - RZ 1/24 um (8.3 kOhm)
+     - 65.31
+     - 5.14
+     - 176.1
+     - 456.4
+   * - RZ 1/8 um in series with an nfet_01v8 1.5/1 um, gate on VDD
+     - unstable at ss
+     - negative
+     - 171.3
+     - 456.4
+
+The larger Miller capacitor costs the bandwidth row, and more second-stage
+current buys 0.75 deg for 20 uA. The triode nulling device with its gate on
+VDD has far too much resistance at ss and 1.62 V, where its overdrive is
+smallest; a device that tracks 1/gm2 needs a gate bias that follows the
+common source, which is a new bias line. The nulling resistor of A1 and A2
+is now 1/20 um (7.0 kOhm), and A3's two resistors are 1/24 um (8.0 kOhm
+each), which takes A3's loop from 57.83 to 61.08 deg at ss_hot_low_rc. The
+worst loop is then the common-mode loop at 60.23 deg, which leaves 0.8 deg
+for the input chopper. The price is gain margin: the zero moves down at
+ss_cold, where R is high and 1/gm2 low, and the common-mode loop's gain
+margin falls from 8.9 to 6.9 dB there, further below the 10 dB target
+(pending list).
+
+21. Supply surge of 7 to 8.7 mA when EN rises
+----------------------------------------------
+
+Note 14 put the NMOS reference's cascode MNC0 on VBTC. VBTC only comes up
+once VBP has fallen and MPL4 feeds the tail-cascode diode, and VBP falls at
+5 uA into the gates of every PMOS source unit, about 3 us. Until then IBIAS
+had no path, so it charged VBNC and VBN towards the pin's compliance (VBN
+1.12 V against 0.60 V), every tail and sink turned on hard, and the wake
+bench read 7.06 mA peak at tt and 8.69 mA at ff_hot, as did IBIAS arriving
+late with EN high (6.86 mA at tt).
+
+A start device across MNC0 was tried first: a pfet_01v8_lvt 4/0.5 um with
+its gate on VBTC and its source and well on VBN, which conducts while VBTC
+is low and is deeply off once VBTC settles above VBN. It cut the peak to
+4.28 mA at tt and 3.37 mA at ss_cold (20 um wide, 3.99 mA at tt), because
+of a gap in the hand-over: the pfet lets go when VBTC passes VBN less its
+threshold, near 0.15 V, while MNC0 carries the current only when VBTC is
+within about 0.1 V of its settled 0.72 V. In between VBN rises by 0.25 V,
+VBNC with it, VBP undershoots and the PMOS sources surge.
+
+MNC0 is back on VBNC, so IBIAS has its path the moment it flows and nothing
+waits for VBTC. The wake bench reads the settled current as its peak (0.445
+to 0.458 mA) and VBN at most 2.7 mV above its settled level at every corner
+on the schematic bank. The reference's V_DS now follows VBNC less MNC0's
+V_GS instead of the tails' V_DS, and the bank bench's unit error reads
+0.93 to 2.38 % over six corners (0.78 to 2.88 % before), against 3 %. The
+wake time rises from 6.3 to 8.9 us to 11.9 to 14.2 us, because the lines
+now charge at their own currents.
