@@ -22,7 +22,7 @@ iref      pref      0  {ibias_ref}
 .include replicas_ina.spice
 
 * bias bank units
-xrep_bnc0 xdut.vbn    xdut.vbtc xdut.xbias.nx0 0   rep_n  w=20 l=1
+xrep_bnc0 xdut.vbn    xdut.vbnc xdut.xbias.nx0 0   rep_n  w=20 l=1
 xrep_bnl0 xdut.xbias.nx0 xdut.vbn 0         0   rep_n  w=20 l=2
 xrep_bnc1 xdut.vbp    xdut.vbnc xdut.xbias.nx1 0   rep_n  w=20 l=1
 xrep_bnl1 xdut.xbias.nx1 xdut.vbn 0         0   rep_n  w=20 l=2

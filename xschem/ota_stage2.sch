@@ -67,10 +67,6 @@ MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 text_size_0=0 text_size_1=0 text_size_2=0}
-C {capa.sym} 220 60 0 0 {name=CW0
-m=1
-value=20f
-text_size_0=0 text_size_1=0 text_size_6=0}
 C {lab_pin.sym} -160 70 0 0 {name=l1 sig_type=std_logic lab=Z text_size_0=0.25}
 C {lab_pin.sym} -260 310 0 1 {name=l2 sig_type=std_logic lab=S1 text_size_0=0.25}
 C {lab_pin.sym} -260 370 0 1 {name=l3 sig_type=std_logic lab=VSS text_size_0=0.25}
@@ -80,10 +76,8 @@ C {lab_pin.sym} 60 -90 0 1 {name=l6 sig_type=std_logic lab=VDD text_size_0=0.2}
 C {lab_pin.sym} -180 130 0 0 {name=l7 sig_type=std_logic lab=VSS text_size_0=0.2}
 N -380 340 -300 340 {lab=ENB}
 N -160 0 60 0 {lab=OUT}
-N 220 0 300 0 {lab=OUT}
-N 220 30 220 0 {lab=OUT}
 N 60 -60 60 0 {lab=OUT}
-N 60 0 220 0 {lab=OUT}
+N 60 0 300 0 {lab=OUT}
 N 60 0 60 140 {lab=OUT}
 N -160 160 -160 170 {lab=S1}
 N -160 170 20 170 {lab=S1}
@@ -93,10 +87,8 @@ N -380 -160 60 -160 {lab=VDD}
 N 60 -120 60 -160 {lab=VDD}
 N 60 -160 300 -160 {lab=VDD}
 N -380 240 60 240 {lab=VSS}
-N 220 240 300 240 {lab=VSS}
-N 220 90 220 240 {lab=VSS}
 N 60 200 60 240 {lab=VSS}
-N 60 240 220 240 {lab=VSS}
+N 60 240 300 240 {lab=VSS}
 N -160 60 -160 100 {lab=Z}
 T {ota_stage2} -380 -230 0 0 0.4 0.4 {}
 T {2.2 pF, sets GBW for the G
@@ -107,5 +99,4 @@ at ss with low R, 1/gm2 is
 T {bank's stage-2 unit, Vdsat under
 0.14 V} 70 -60 0 0 0.2 0.2 {layer=14}
 T {20 uA each, gm/ID 12} 70 200 0 0 0.2 0.2 {layer=14}
-T {wire load estimate} 235 90 0 0 0.2 0.2 {layer=14}
 T {short drain, 1 fF on S1} -250 370 0 0 0.2 0.2 {layer=14}

@@ -19,9 +19,6 @@ fet MK nfet_01v8 S1 ENB VSS VSS 1 0.5 "short drain, 1 fF on S1"
 res RZ S1 Z VSS 1 20 "7.0k, LHP zero below GBW at ss with low R, 1/gm2 is 1.1k"
 mim CC Z OUT 33 33 "2.2 pF, sets GBW for the G = 100 bandwidth at ss_hot"
 
-# wire loads
-wire CW0 OUT 20f VSS
-
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
@@ -55,16 +52,12 @@ link RZ.P y=170
 note CC -30 -5 -width 26
 note RZ -30 -40 -width 26
 
-# output and its wire load
-at CW0 220 60
+# output
 link -net OUT 60,0 300,0
 port OUT 300,0 -side right
-link CW0.P y=0
-link CW0.M y=240
 
 note {MP[15:0]}
 note {MN[3:0]}
-note CW0
 
 # shutdown clamp, beside the common source
 at MK -280 340

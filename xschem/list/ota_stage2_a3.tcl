@@ -21,9 +21,6 @@ mim CC1 Z1 OUT 39 39 "3 pF, 6 pF in all for the 6 pF ADC load at feedback 1/2"
 res RZ2 S1 Z2 VSS 1 24 "as RZ1"
 mim CC2 Z2 OUT 39 39 "as CC1"
 
-# wire loads
-wire CW0 OUT 20f VSS
-
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
@@ -64,16 +61,12 @@ note RZ1 -30 -40 -width 26
 note CC2 -30 -5
 note RZ2 -30 -40
 
-# output and its wire load
-at CW0 220 60
+# output
 link -net OUT 60,0 300,0
 port OUT 300,0 -side right
-link CW0.P y=0
-link CW0.M y=240
 
 note {MP[19:0]}
 note {MN[3:0]}
-note CW0
 
 # shutdown clamp, beside the common source
 at MK -280 340

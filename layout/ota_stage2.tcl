@@ -1,0 +1,333 @@
+# ---------------------------------------------------------------------------
+# ota_stage2.tcl  second stage of A1 and A2 layout
+# ---------------------------------------------------------------------------
+
+units internal
+drc off
+source ../../layout/draw.tcl
+
+# Start from a fresh cell, so that an old ota_stage2.mag in the build folder
+# is never read in underneath the new drawing.
+cellname create ota_stage2
+load ota_stage2
+box 0 0 0 0
+
+set notes {}
+
+proc note {x y text} {
+  lappend ::notes [format "%.1f %.1f %s" $x $y $text]
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan (um)
+# ---------------------------------------------------------------------------
+# Three tiers from the bottom: the Miller capacitor, whose metal3 bottom
+# plate is OUT and reaches the right edge; a band with the clamp, the
+# common-source units and the nulling resistor, S1 entering at the left;
+# the PMOS source row in its n-well ring, VDD along the top edge.
+
+set cap_size    33       ;# CC, square
+set cap_left    1.0      ;# least gap from the left edge to the frame
+set edge_gap    0.7      ;# n-well from the cell edge
+set well_tap    0.32     ;# n-well beyond its n-tap contacts
+set tap_space   0.3      ;# tap diffusion to device diffusion
+set tap_w       0.17     ;# tap contact width
+
+set p_count     16       ;# MP units, a dummy more at each end
+set p_pitch     1.85
+set n_pitch     1.43
+set band_gap    0.6      ;# bottom plate frame to the band's p-tap
+set well_gap    1.6      ;# common-source diffusion top to the n-well
+set rz_gap      0.8      ;# common-source diffusion to resistor poly
+set rz_l        20       ;# RZ body, 1 um wide
+set rz_end      2.08     ;# poly beyond the body at each end
+set riser_w     0.4
+set track_w     0.4
+
+# generator's metal3 frame and metal4 top plate, from the capacitor centre
+set frame_x     [expr {$cap_size / 2.0 + 0.93}]
+set frame_y     [expr {$cap_size / 2.0 + 0.2}]
+set plate_y     [expr {$cap_size / 2.0 - 0.195}]
+
+# The cell is as wide as the capacitor or the PMOS row's well, whichever
+# is wider, and the capacitor keeps to the right edge.
+set p_span      [expr {($p_count + 1) * $p_pitch + 1.58}]
+set well_w      [expr {$p_span + 2 * ($tap_space + $tap_w + $well_tap)}]
+set cell_w      [expr {max($cap_left + 2 * $frame_x, $well_w + 2 * $edge_gap)}]
+set cap_x       [expr {$cell_w - $frame_x}]
+set cap_y       $frame_y
+set cap_top     [expr {2 * $frame_y}]
+
+# band
+set band_y      [expr {$cap_top + $band_gap}]
+set n_low       [expr {$band_y + $tap_w + 0.03 + $tap_space}]
+set n_high      [expr {$n_low + 5.0}]
+set s1_y        [expr {$n_high + 0.275}]
+
+# PMOS row
+set well_low    [expr {$n_high + $well_gap}]
+set ptap_low    [expr {$well_low + $well_tap}]
+set p_low       [expr {$ptap_low + $tap_w + $tap_space}]
+set p_high      [expr {$p_low + 10.0}]
+set ptap_high   [expr {$p_high + 0.65}]
+set well_high   [expr {$ptap_high + $tap_w + $well_tap}]
+set cell_h      [expr {$well_high + $edge_gap}]
+
+# ---------------------------------------------------------------------------
+# Kit devices
+# ---------------------------------------------------------------------------
+
+# Places a single-finger device with its diffusion centred on x y and keeps
+# its strips, diffusion edges and gate pad. The generator's origin sits off
+# the diffusion centre by a step that depends on which gate contact is drawn.
+proc fet {name model x y w l top} {
+  box 0 0 0 0
+  set bottom [expr {1 - $top}]
+  set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+      w $w l $l nf 1 m 1 guard 0 topc $top botc $bottom]
+  set n    [string match nfet* $model]
+  set step [expr {$n ? 0.155 : 0.18}]
+  set gap  [expr {$n ? 0.16 : 0.205}]
+  getcell $cell child 0 0 parent [um $x] [um [expr {$y + ($top - $bottom) * $step}]]
+
+  set half [expr {$l / 2.0 + 0.145}]
+  set low  [expr {$y - $w / 2.0}]
+  set high [expr {$y + $w / 2.0}]
+  if {$top} {
+    set pad [list [expr {$high + $gap}] [expr {$high + $gap + 0.23}]]
+  } else {
+    set pad [list [expr {$low - $gap - 0.23}] [expr {$low - $gap}]]
+  }
+  set ::fets($name) [dict create x $x low $low high $high pad $pad \
+      strips [list [expr {$x - $half}] [expr {$x + $half}]]]
+}
+
+proc fet_get {name key} {
+  return [dict get $::fets($name) $key]
+}
+
+proc strip {name index} {
+  return [lindex [fet_get $name strips] $index]
+}
+
+# Alternate units are mirrored, so that drain strips face drain strips and
+# source strips face source strips.
+proc source_of {k} {
+  return [expr {$k % 2}]
+}
+
+# m1 strip of a device stretched from its diffusion to y
+proc stretch {name index y} {
+  set x [strip $name $index]
+  set edge [expr {$y > [fet_get $name high] ? [fet_get $name high] - 0.3 : [fet_get $name low] + 0.3}]
+  rect m1 [expr {$x - 0.115}] [expr {min($y, $edge)}] [expr {$x + 0.115}] [expr {max($y, $edge)}]
+}
+
+# Contacted n-tap in the box, drawn as sky130::subconn_draw draws a p-tap,
+# with mcon and metal1. draw.tcl has p-taps only.
+proc ntap_box {x1 y1 x2 y2} {
+  box [um $x1] [um $y1] [um $x2] [um $y2]
+  paint nsc
+  if {$x2 - $x1 > $y2 - $y1} {
+    rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    rect nsd [expr {$x1 - 0.12}] $y1 [expr {$x2 + 0.12}] $y2
+  } else {
+    rect li $x1 [expr {$y1 - 0.08}] $x2 [expr {$y2 + 0.08}]
+    rect nsd $x1 [expr {$y1 - 0.12}] $x2 [expr {$y2 + 0.12}]
+  }
+  box [um $x1] [um $y1] [um $x2] [um $y2]
+  sky130::mcon_draw
+}
+
+# ---------------------------------------------------------------------------
+# Miller capacitor
+# ---------------------------------------------------------------------------
+
+box 0 0 0 0
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    w $cap_size l $cap_size m 1 nx 1 ny 1]
+getcell $cell child 0 0 parent [um $cap_x] [um $cap_y]
+
+note $cap_x $cap_y "Miller CC"
+
+# ---------------------------------------------------------------------------
+# Clamp and common source
+# ---------------------------------------------------------------------------
+# MK stands at the left end with its gate pad below, so that its drain
+# strip meets the S1 bar over the common-source gates. A p-tap column
+# beside it takes its source.
+
+set column_x    0.5
+set mk_x        [expr {$column_x + $tap_w + $tap_space + 0.54}]
+fet MK nfet_01v8 $mk_x [expr {$n_high - 0.5}] 1 0.5 0
+
+for {set k 0} {$k < 4} {incr k} {
+  set x [expr {$mk_x + 0.54 + 0.35 + 0.54 + $k * $n_pitch}]
+  fet MN$k nfet_01v8 $x [expr {($n_low + $n_high) / 2}] 5 0.5 1
+}
+set n_right [expr {[fet_get MN3 x] + 0.54}]
+
+# p-taps: strip along the band, column beside MK
+set strip_right [expr {$cell_w - 3.0}]
+tap_box $column_x [expr {$band_y + 0.03}] $strip_right [expr {$band_y + 0.03 + $tap_w}]
+tap_box $column_x [expr {$band_y + 0.03}] [expr {$column_x + $tap_w}] $n_high
+
+# sources to VSS
+set x [strip MK 0]
+rect m1 [expr {$column_x - 0.03}] [expr {$n_high - 0.8}] [expr {$x + 0.115}] [expr {$n_high - 0.2}]
+for {set k 0} {$k < 4} {incr k} {
+  stretch MN$k [source_of $k] [expr {$band_y + 0.1}]
+}
+
+# S1 bar over the common-source gate pads, from the MK drain to RZ
+set rz_left  [expr {$n_right + $rz_gap}]
+set rz_x     [expr {$rz_left + $rz_l / 2.0 + $rz_end}]
+lassign [fet_get MN0 pad] y1 y2
+rect m1 [expr {[strip MK 1] - 0.115}] $y1 [expr {$rz_left + 1.0}] $y2
+stretch MK 1 $y2
+
+# OUT track over the common-source drains, riser down onto the frame
+set out_n_y [expr {$n_low + 2.0}]
+for {set k 0} {$k < 4} {incr k} {
+  via1 [strip MN$k [expr {1 - [source_of $k]}]] $out_n_y
+}
+rect m2 [expr {[strip MN0 1] - 0.2}] [expr {$out_n_y - $track_w / 2}] \
+    [expr {[strip MN3 0] + 0.2}] [expr {$out_n_y + $track_w / 2}]
+set x [expr {([strip MN0 1] + [strip MN1 0]) / 2}]
+via2 $x $out_n_y
+rect m3 [expr {$x - $riser_w / 2}] [expr {$cap_top - 0.5}] \
+    [expr {$x + $riser_w / 2}] [expr {$out_n_y + 0.2}]
+
+# ENB from the MK gate pad down to a track
+set enb_y [expr {[lindex [fet_get MK pad] 0] - 0.3}]
+rect m1 [expr {$mk_x - 0.23}] [expr {$enb_y - 0.13}] [expr {$mk_x + 0.23}] [lindex [fet_get MK pad] 1]
+via1 $mk_x $enb_y
+
+note [expr {([fet_get MN0 x] + [fet_get MN3 x]) / 2}] [expr {($n_low + $n_high) / 2}] "MN units"
+note $mk_x [expr {$n_high - 0.5}] "MK clamp"
+note [expr {$column_x + 0.1}] [expr {$band_y + 2.0}] "p-taps"
+
+# ---------------------------------------------------------------------------
+# Nulling resistor
+# ---------------------------------------------------------------------------
+# RZ lies along the band at the height of the S1 bar. Its right end climbs
+# to metal4 and drops onto the top plate. The kit's 1.41 um generator
+# draws the 1 um width once its width limits are lifted, and Magic extracts
+# it as the plain res_high_po.
+
+box 0 0 0 0
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
+    w 1.0 l $rz_l m 1 nx 1 guard 0 wmin 0.35 wmax 0]
+getcell $cell 90 child 0 0 parent [um $rz_x] [um $s1_y]
+
+set z_x [expr {$rz_x + $rz_l / 2.0 + 1.0}]
+via1 $z_x $s1_y
+via2 $z_x $s1_y
+via3 $z_x $s1_y
+rect m3 [expr {$z_x - 0.3}] [expr {$s1_y - 0.3}] [expr {$z_x + 0.3}] [expr {$s1_y + 0.3}]
+rect m4 [expr {$z_x - 0.4}] [expr {$cap_y + $plate_y - 2.0}] [expr {$z_x + 0.4}] [expr {$s1_y + 0.2}]
+net_label Z m4 [expr {$z_x - 0.4}] [expr {$cap_top + 0.2}] [expr {$z_x + 0.4}] [expr {$cap_top + 0.6}]
+
+note $rz_x $s1_y "RZ"
+note $z_x [expr {$cap_top - 1.0}] "Z strap"
+
+# ---------------------------------------------------------------------------
+# PMOS source row
+# ---------------------------------------------------------------------------
+# Units 0 and 17 are dummies. Source strips run down to the ring's lower
+# strip and drain strips meet the OUT track, mirrored as in the band.
+
+set p_first  [expr {$cell_w / 2 - $p_span / 2 + 0.79}]
+set p_y      [expr {($p_low + $p_high) / 2}]
+set last     [expr {$p_count + 1}]
+for {set k 0} {$k <= $last} {incr k} {
+  fet MP$k pfet_01v8 [expr {$p_first + $k * $p_pitch}] $p_y 10 1 1
+}
+
+# ring
+set ring_left  [expr {$p_first - 0.79 - $tap_space - $tap_w}]
+set ring_right [expr {[fet_get MP$last x] + 0.79 + $tap_space}]
+ntap_box $ring_left $ptap_low [expr {$ring_right + $tap_w}] [expr {$ptap_low + $tap_w}]
+ntap_box $ring_left $ptap_high [expr {$ring_right + $tap_w}] [expr {$ptap_high + $tap_w}]
+foreach x [list $ring_left $ring_right] {
+  ntap_box $x $ptap_low [expr {$x + $tap_w}] [expr {$ptap_high + $tap_w}]
+}
+rect nwell [expr {$ring_left - $well_tap}] $well_low \
+    [expr {$ring_right + $tap_w + $well_tap}] $well_high
+
+# sources, and the dummies tied whole to VDD
+for {set k 1} {$k <= $p_count} {incr k} {
+  stretch MP$k [expr {1 - [source_of $k]}] [expr {$ptap_low + 0.1}]
+}
+foreach k [list 0 $last] {
+  stretch MP$k 0 [expr {$ptap_low + 0.1}]
+  stretch MP$k 1 [expr {$ptap_low + 0.1}]
+  set x [fet_get MP$k x]
+  lassign [fet_get MP$k pad] y1 y2
+  rect m1 [expr {$x - 0.76}] [expr {$p_high - 0.3}] [expr {$x + 0.76}] $y2
+}
+
+# VBP2 bar over the unit gate pads
+lassign [fet_get MP1 pad] y1 y2
+set vbp2_y [expr {($y1 + $y2) / 2}]
+rect m1 [expr {[fet_get MP1 x] - 0.48}] $y1 [expr {[fet_get MP$p_count x] + 0.48}] $y2
+via1 [fet_get MP1 x] $vbp2_y
+
+# OUT track over the drains, riser at the right end down onto the frame
+set out_p_y   [expr {$p_y + 0.5}]
+set out_x     [expr {$cell_w - 1.6}]
+for {set k 1} {$k <= $p_count} {incr k} {
+  via1 [strip MP$k [source_of $k]] $out_p_y
+}
+rect m2 [expr {[strip MP1 1] - 0.2}] [expr {$out_p_y - $track_w / 2}] \
+    [expr {$out_x + 0.2}] [expr {$out_p_y + $track_w / 2}]
+via2 $out_x $out_p_y
+rect m3 [expr {$out_x - $riser_w / 2}] [expr {$cap_top - 0.5}] \
+    [expr {$out_x + $riser_w / 2}] [expr {$out_p_y + 0.2}]
+
+# VDD rail over the upper strip, out to both edges
+rect m1 0 [expr {$ptap_high - 0.03}] $cell_w $cell_h
+
+note [expr {$cell_w / 2}] $p_y "MP units"
+note [fet_get MP0 x] [expr {$p_y - 3.0}] "dummy"
+note [fet_get MP$last x] [expr {$p_y - 3.0}] "dummy"
+note [expr {$ring_left + 0.1}] [expr {$p_y + 3.0}] "n-well ring"
+
+# ---------------------------------------------------------------------------
+# Pins
+# ---------------------------------------------------------------------------
+# Created in the schematic's port order. S1, ENB and VBP2 enter at the left
+# edge on metal2, OUT leaves at the right edge on the bottom plate.
+
+set s1_via  [expr {[strip MK 1] + 0.05}]
+via1 $s1_via $s1_y
+
+pin VDD  m1 0 [expr {$cell_h - 0.8}] 1.0 $cell_h
+pin VSS  m1 0 [expr {$band_y}] [expr {$column_x + 0.2}] [expr {$band_y + 0.4}]
+pin ENB  m2 0 [expr {$enb_y - $track_w / 2}] [expr {$mk_x + 0.18}] [expr {$enb_y + $track_w / 2}]
+pin S1   m2 0 [expr {$s1_y - $track_w / 2}] [expr {$s1_via + 0.18}] [expr {$s1_y + $track_w / 2}]
+pin OUT  m3 [expr {$cell_w - 0.5}] [expr {$cap_y - 1.0}] $cell_w [expr {$cap_y + 1.0}]
+pin VBP2 m2 0 [expr {$vbp2_y - $track_w / 2}] [expr {[fet_get MP1 x] + 0.18}] [expr {$vbp2_y + $track_w / 2}]
+
+note 0.5 [expr {$cell_h - 0.4}] "VDD"
+note 0.3 [expr {$band_y + 0.2}] "VSS"
+note 0.3 $enb_y "ENB"
+note 0.3 $s1_y "S1"
+note [expr {$cell_w - 0.3}] $cap_y "OUT"
+note 0.3 $vbp2_y "VBP2"
+
+# ---------------------------------------------------------------------------
+# Checks and output
+# ---------------------------------------------------------------------------
+
+set reach [tap_reach ota_stage2]
+if {$reach > 8.0} {
+  error [format "ota_stage2: device-to-tap distance %.2f um exceeds 8 um" $reach]
+}
+
+set file [open ota_stage2.notes w]
+puts $file [join $notes "\n"]
+close $file
+
+write_cell ota_stage2
+quit -noprompt
