@@ -55,8 +55,10 @@ build/models/%.osdi: models/%.va
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+# Magic exits 0 when a script stops on an error, so the old GDS goes first.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../layout/$*.tcl </dev/null >$*.log 2>&1
 	@test -s $@

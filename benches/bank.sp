@@ -25,9 +25,12 @@ xbias   vdd 0 vdd enb ibias vbn vbnc vbtc vblc vbp vbpc vbp2 bias_bank
 rbypass ibias xbias.ibs 1e12
 
 * NMOS unit with its cascode, drain at the tail's level
+* Two 10 um fingers each, as the drawn tail units of stage 1 are.
 vntail  ntail   0  0.35
-xnc     ntail   vbtc  nx  0  sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xnl     nx      vbn   0   0  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xnc1    ntail   vbtc  nx  0  sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc2    ntail   vbtc  nx  0  sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnl1    nx      vbn   0   0  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnl2    nx      vbn   0   0  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PMOS unit with its cascode, drain at the load's level
 vpload  pload   0  0.8

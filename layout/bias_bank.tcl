@@ -4,6 +4,7 @@
 
 units internal
 drc off
+source [file join [file dirname [info script]] draw.tcl]
 
 # Start from a fresh cell, so that an old bias_bank.mag in the build folder
 # is never read in underneath the new drawing.
@@ -15,29 +16,10 @@ box 0 0 0 0
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-set taps        {}
-set diffusions  {}
-set notes       {}
+set notes {}
 
-proc um {value} {
-  return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-  box [um $x1] [um $y1] [um $x2] [um $y2]
-  paint $layer
-}
-
-proc via1 {x y} {
-  box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] \
-      [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-  sky130::via1_draw
-}
-
-proc via2 {x y} {
-  box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] \
-      [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-  sky130::via2_draw
+proc note {x y text} {
+  lappend ::notes [format "%.1f %.1f %s" $x $y $text]
 }
 
 # m2 track from x1 to x2 at y, 0.3 um wide
@@ -74,7 +56,6 @@ proc tap {kind x1 y1 x2 y2 {bare 0}} {
     rect mcon $x1 $y1 $x2 $y2
     rect m1 {*}$m1
   }
-  lappend ::taps [list $kind {*}$diff]
 }
 
 # mcon and metal1 on a stretch of a bare strip
@@ -83,20 +64,10 @@ proc tap_contact {x1 y1 x2 y2} {
   rect m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]
 }
 
+# port with its note for the picture
 proc port_label {name layer x1 y1 x2 y2} {
-  rect $layer $x1 $y1 $x2 $y2
-  label $name center $layer
-  port make
+  pin $name $layer $x1 $y1 $x2 $y2
   note [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] $name
-}
-
-proc net_label {name layer x1 y1 x2 y2} {
-  box [um $x1] [um $y1] [um $x2] [um $y2]
-  label $name center $layer
-}
-
-proc note {x y text} {
-  lappend ::notes [format "%.1f %.1f %s" $x $y $text]
 }
 
 # ---------------------------------------------------------------------------
@@ -120,11 +91,9 @@ proc fet {model x y w l nf top bottom} {
   for {set i 0} {$i <= $nf} {incr i} {
     lappend strips [expr {$x + ($i - $nf / 2.0) * $pitch}]
   }
-  set half [expr {$nf * $pitch / 2 + 0.145}]
   set pad  [expr {max(($pitch - 0.33) / 2, 0.145)}]
   set low  [expr {$y - $w / 2.0}]
   set high [expr {$y + $w / 2.0}]
-  lappend ::diffusions [list [expr {$n ? "p" : "n"}] [expr {$x - $half}] $low [expr {$x + $half}] $high]
   if {$top} {
     set pad_y [list [expr {$high + $gap}] [expr {$high + $gap + 0.23}]]
   } else {
@@ -174,9 +143,16 @@ proc stretch {device index y} {
 # The NMOS array sits at the lower left with the source units over it and
 # the resistor arrays at the lower right. The bias lines rise on metal3
 # spines between the two lower blocks, where the pulldown clamps sit too.
+# Every n-well stays 0.65 um inside the cell edge, over half the n-well
+# spacing (nwell.2a, 1.27 um), so that cells can abut on any side.
 
-set cell_w      65.5
-set cell_h      63.0
+set well_left   0.2
+set well_right  65.47
+set well_top    62.85
+set well_margin 0.65
+set cell_left   [expr {$well_left - $well_margin}]
+set cell_right  [expr {$well_right + $well_margin}]
+set cell_h      [expr {$well_top + $well_margin}]
 set nmos_x0     3.4
 set nmos_pitch  5.6
 set sink_y      7.0
@@ -221,7 +197,7 @@ set mtb [fet nfet_01v8 [nmos_x 6] [expr {$tb_low + 1.75}] 3.5 2 1 0 1]
 # guard ring on the VSS rail, and the strip between the rows
 set mid_tap [expr {[dict get [lindex $sink 1] high] + 0.3}]
 tap p 0.4 0.3 [expr {$nring_right + 0.17}] 0.47
-rect m1 0 0 $cell_w 0.8
+rect m1 $cell_left 0 $cell_right 0.8
 tap p 0.4 0.42 0.57 [expr {$nring_top + 0.05}]
 tap p $nring_right 0.42 [expr {$nring_right + 0.17}] [expr {$nring_top + 0.05}]
 tap p 0.4 $nring_top [expr {$nring_right + 0.17}] [expr {$nring_top + 0.17}]
@@ -267,19 +243,17 @@ for {set c 1} {$c <= 3} {incr c} {
 }
 reach VBN $vbn_gate_y
 
-# cascode gate lines, VBNC on MNC1 and MNC2, VBTC on MNC0 and MTD
+# cascode gate lines, VBNC on MNC0, MNC1 and MNC2, VBTC on MTD
 set vbnc_gate_y [expr {[dict get [lindex $casc 1] high] + 0.9}]
 set vbtc_gate_y [expr {[dict get [lindex $casc 1] high] + 1.6}]
-gate_bar [lindex $casc 2] [lindex $casc 3] [expr {$vbnc_gate_y + 0.25}]
-gate_bar [lindex $casc 1] [lindex $casc 1] [expr {$vbtc_gate_y + 0.25}]
-gate_bar [lindex $casc 4] [lindex $casc 5] [expr {$vbtc_gate_y + 0.25}]
+gate_bar [lindex $casc 1] [lindex $casc 4] [expr {$vbnc_gate_y + 0.25}]
+gate_bar [lindex $casc 5] [lindex $casc 5] [expr {$vbtc_gate_y + 0.25}]
 set x [expr {[nmos_x 2] + 2.8}]
 track $x [spine VBNC] $vbnc_gate_y
 via1 $x $vbnc_gate_y
 reach VBNC $vbnc_gate_y
-track [nmos_x 1] [spine VBTC] $vbtc_gate_y
-via1 [nmos_x 1] $vbtc_gate_y
-via1 [expr {[nmos_x 4] + 2.8}] $vbtc_gate_y
+track [nmos_x 5] [spine VBTC] $vbtc_gate_y
+via1 [nmos_x 5] $vbtc_gate_y
 reach VBTC $vbtc_gate_y
 
 # cascode drains
@@ -360,14 +334,14 @@ foreach kind $order {
 }
 
 # The VDD well steps back from the resistor ring, MLD and the switch's well.
-rect nwell 0.2 [expr {$load_tap - 0.18}] 45.2 $cell_h
-rect nwell 45.2 28.95 48.9 $cell_h
-rect nwell 48.9 33.7 58.0 $cell_h
-rect nwell 58.0 43.67 $cell_w $cell_h
+rect nwell $well_left [expr {$load_tap - 0.18}] 45.2 $well_top
+rect nwell 45.2 28.95 48.9 $well_top
+rect nwell 48.9 33.7 58.0 $well_top
+rect nwell 58.0 43.67 $well_right $well_top
 
 # rail, ring and the columns between the units
-tap n [lindex $ring_x 0] $rail_tap [expr {$cell_w - 0.3}] [expr {$rail_tap + 0.17}]
-rect m1 0 [expr {$rail_tap - 0.25}] $cell_w $cell_h
+tap n [lindex $ring_x 0] $rail_tap [expr {$well_right - 0.35}] [expr {$rail_tap + 0.17}]
+rect m1 $cell_left [expr {$rail_tap - 0.25}] $cell_right $cell_h
 tap n [lindex $ring_x 0] $load_tap [expr {[lindex $ring_x 1] + 0.17}] [expr {$load_tap + 0.17}]
 foreach x $ring_x {
   tap n $x [expr {$load_tap + 0.12}] [expr {$x + 0.17}] [expr {$rail_tap + 0.05}]
@@ -577,7 +551,7 @@ net_label LD m1 [expr {$x - 0.1}] 29.8 [expr {$x + 0.1}] 29.9
 set msw [fet pfet_01v8_lvt 62.385 34.1 15 2 2 1 0]
 set msw_taps {59.48 65.12}
 set enb_x 63.6
-rect nwell 59.3 [expr {[dict get $msw low] - 0.18}] 65.47 42.4
+rect nwell 59.3 [expr {[dict get $msw low] - 0.18}] $well_right 42.4
 foreach x $msw_taps {
   tap n $x [expr {[dict get $msw low] + 0.12}] [expr {$x + 0.17}] [expr {[dict get $msw high] - 0.12}]
 }
@@ -676,14 +650,17 @@ foreach {name net drain row} {
   gate_to $device $enb_y
   dict set pulldowns $name $device
 }
-track [dict get [dict get $pulldowns MKN0] x] [expr {$cell_w - 0.2}] $enb_y
+track [dict get [dict get $pulldowns MKN0] x] [expr {$cell_right - 0.2}] $enb_y
 via2 $enb_x $enb_y
 lappend enb_reach $enb_y
 
-# EN inverter pulldown beside MLD
-set men [fet nfet_01v8 56.8 31.5 1 0.15 1 1 0]
-stretch $men 0 [expr {$long_top + 0.1}]
-set y [expr {[dict get $men low] + 0.4}]
+# EN and ENB inverter pulldowns beside MLD
+set men [fet nfet_01v8 56.8 31.5 1 0.5 1 1 0]
+set mbn [fet nfet_01v8 58.4 31.5 1 0.5 1 1 0]
+foreach device [list $men $mbn] {
+  stretch $device 0 [expr {$long_top + 0.1}]
+}
+set y [expr {[dict get $men low] + 0.3}]
 via1 [strip $men 1] $y
 track [strip $men 1] $enb_x $y
 via2 $enb_x $y
@@ -695,17 +672,29 @@ track [dict get $men x] $en_x $y
 via2 $en_x $y
 set en_reach [list $y]
 
-# EN inverter pullup, VBP, VBPC and VBP2 clamps and MP2 over the cascodes
+# MBN gate over the EN track to the ENB riser, and its drain onto the ENP
+# riser, which runs over the switch's well clear of the EN riser.
+set enp_x 59.4
+set y [expr {[dict get $mbn pad_high] + 1.21}]
+gate_to $mbn $y
+track [dict get $mbn x] $enb_x $y
+via2 $enb_x $y
+lappend enb_reach $y
+set y [expr {[dict get $mbn high] - 0.15}]
+via1 [strip $mbn 1] $y
+track [strip $mbn 1] $enp_x $y
+via2 $enp_x $y
+set enp_reach [list $y]
+
+# inverter pullups, VBP, VBPC and VBP2 clamps and MP2 over the cascodes
 set row_low [expr {$pcas_high + 0.5}]
-set track_y [dict create EN 51.3 ENB 52.1 VBP 52.9 VBPC 53.7 VBP2 54.5]
+set track_y [dict create ENP 50.5 EN 51.3 ENB 52.1 VBP 52.9 VBPC 53.7 VBP2 54.5]
 set pullups [dict create]
-set x 48.8
-foreach name {MEP MKP0 MKP1 MKP2} {
-  set w [expr {$name eq "MEP" ? 2 : 1}]
-  set l [expr {$name eq "MEP" ? 0.15 : 0.5}]
-  set device [fet pfet_01v8 $x [expr {$row_low + $w / 2.0}] $w $l 1 1 0]
+set x 47.2
+foreach name {MBP MEP MKP0 MKP1 MKP2} {
+  set w [expr {$name in {MBP MEP} ? 2 : 1}]
+  set device [fet pfet_01v8 $x [expr {$row_low + $w / 2.0}] $w 0.5 1 1 0]
   stretch $device 0 [expr {$pcas_high + 0.1}]
-  gate_to $device [dict get $track_y EN]
   dict set pullups $name $device
   set x [expr {$x + 1.6}]
 }
@@ -716,11 +705,28 @@ rect m1 [expr {$x - 0.345}] [expr {[dict get $mp2 high] - 0.3}] \
     [expr {$x + 0.115}] [expr {[dict get $mp2 pad_high] + 0.1}]
 via1 $x [dict get $track_y VBP2]
 
+# gates
+foreach {name net} {MBP ENB MEP EN MKP0 ENP MKP1 ENP MKP2 ENP} {
+  gate_to [dict get $pullups $name] [dict get $track_y $net]
+}
+
+# ENB from MEP to MBP and its riser
 set y [dict get $track_y ENB]
-set x [drain_to [dict get $pullups MEP] 1 $y]
-track $x $enb_x $y
+drain_to [dict get $pullups MEP] 1 $y
+track [dict get [dict get $pullups MBP] x] $enb_x $y
 via2 $enb_x $y
 lappend enb_reach $y
+
+# ENP from MBP along the clamp gates to its riser
+set y [dict get $track_y ENP]
+set x [drain_to [dict get $pullups MBP] 1 $y]
+track $x $enp_x $y
+via2 $enp_x $y
+lappend enp_reach $y
+set x [expr {[dict get [dict get $pullups MKP2] x] + 1.0}]
+net_label ENP m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+
+# clamp drains
 foreach {name net} {MKP0 VBP MKP1 VBPC MKP2 VBP2} {
   set y [dict get $track_y $net]
   set x [drain_to [dict get $pullups $name] 1 $y]
@@ -728,19 +734,19 @@ foreach {name net} {MKP0 VBP MKP1 VBPC MKP2 VBP2} {
   reach $net $y
 }
 set y [dict get $track_y EN]
-track [dict get [dict get $pullups MEP] x] [expr {$cell_w - 0.2}] $y
+track [dict get [dict get $pullups MEP] x] [expr {$cell_right - 0.2}] $y
 via2 $en_x $y
 lappend en_reach $y
 
-# EN and ENB risers
-foreach {x ys} [list $en_x $en_reach $enb_x $enb_reach] {
+# EN, ENB and ENP risers
+foreach {x ys} [list $en_x $en_reach $enb_x $enb_reach $enp_x $enp_reach] {
   set ys [lsort -real $ys]
   riser $x [lindex $ys 0] [lindex $ys end]
 }
 
 note 42.2 10.6 "clamps"
-note 56.8 30.0 "MEN"
-note 51.2 50.3 "MEP and clamps"
+note 57.6 30.0 "MEN and MBN"
+note 50.4 50.3 "MBP, MEP and clamps"
 note 56.0 57.0 "MP2"
 
 # ---------------------------------------------------------------------------
@@ -763,67 +769,29 @@ dict for {net ys} $spine_reach {
   }
 }
 
-port_label VDD   m1 0 [expr {$cell_h - 0.8}] 1.0 $cell_h
-port_label VSS   m1 0 0 1.0 0.8
-port_label EN    m2 [expr {$cell_w - 0.4}] [expr {[dict get $track_y EN] - 0.15}] \
-    $cell_w [expr {[dict get $track_y EN] + 0.15}]
-port_label ENB   m2 [expr {$cell_w - 0.4}] [expr {$enb_y - 0.15}] $cell_w [expr {$enb_y + 0.15}]
-port_label IBIAS m1 [expr {[lindex $msw_taps 1] - 0.03}] 30.0 $cell_w 31.0
+port_label VDD   m1 $cell_left [expr {$cell_h - 0.8}] [expr {$cell_left + 1.0}] $cell_h
+port_label VSS   m1 $cell_left 0 [expr {$cell_left + 1.0}] 0.8
+port_label EN    m2 [expr {$cell_right - 0.4}] [expr {[dict get $track_y EN] - 0.15}] \
+    $cell_right [expr {[dict get $track_y EN] + 0.15}]
+port_label ENB   m2 [expr {$cell_right - 0.4}] [expr {$enb_y - 0.15}] $cell_right [expr {$enb_y + 0.15}]
+port_label IBIAS m1 [expr {[lindex $msw_taps 1] - 0.03}] 30.0 $cell_right 31.0
 
 # ---------------------------------------------------------------------------
-# Tap reach
+# Checks and output
 # ---------------------------------------------------------------------------
+# A Tcl error would end this script but not Magic, which then exits 0 and
+# leaves an older GDS in place, so a failed check exits 1 itself.
 
-# Samples every diffusion on a 0.1 um grid and takes the distance to the
-# nearest tap of the kind that the device needs, p-type under an nfet and
-# n-type under a pfet.
-proc tap_distance {} {
-  set worst 0
-  foreach diff $::diffusions {
-    lassign $diff kind x1 y1 x2 y2
-    set near {}
-    foreach tap $::taps {
-      lassign $tap tap_kind tx1 ty1 tx2 ty2
-      if {$tap_kind eq $kind && $tx1 < $x2 + 20 && $tx2 > $x1 - 20 \
-          && $ty1 < $y2 + 20 && $ty2 > $y1 - 20} {
-        lappend near [list $tx1 $ty1 $tx2 $ty2]
-      }
-    }
-    set nx [expr {int(ceil(($x2 - $x1) / 0.1))}]
-    set ny [expr {int(ceil(($y2 - $y1) / 0.1))}]
-    for {set i 0} {$i <= $nx} {incr i} {
-      set x [expr {$x1 + ($x2 - $x1) * $i / $nx}]
-      for {set j 0} {$j <= $ny} {incr j} {
-        set y [expr {$y1 + ($y2 - $y1) * $j / $ny}]
-        set best 1e9
-        foreach tap $near {
-          lassign $tap tx1 ty1 tx2 ty2
-          set dx [expr {max($tx1 - $x, 0, $x - $tx2)}]
-          set dy [expr {max($ty1 - $y, 0, $y - $ty2)}]
-          set best [expr {min($best, hypot($dx, $dy))}]
-        }
-        set worst [expr {max($worst, $best)}]
-      }
-    }
-  }
-  return $worst
+set distance [tap_reach bias_bank]
+if {$distance > 8.0} {
+  puts stderr [format "bias_bank device-to-tap distance %.2f um exceeds 8 um" $distance]
+  exit 1
 }
-puts [format "bias_bank largest device-to-tap distance %.2f um" [tap_distance]]
-
-# ---------------------------------------------------------------------------
-# Output
-# ---------------------------------------------------------------------------
 
 note 42.2 10.0 "spines"
 set file [open bias_bank.notes w]
 puts $file [join $notes "\n"]
 close $file
 
-select top cell
-puts "bias_bank size [box size]"
-gds write bias_bank
-
-# Drop the empty start-up cell, which writeall would otherwise try to save.
-cellname delete (UNNAMED)
-writeall force
+write_cell bias_bank
 quit -noprompt

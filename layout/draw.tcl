@@ -19,22 +19,26 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # vias centred on x y, drawn by the kit's procs
+# The centre snaps first, because a box whose corners snap apart comes out
+# 5 nm too wide and the kit then draws no via at all.
+proc via {draw half x y} {
+  set x [expr {round($x * 200) / 200.0}]
+  set y [expr {round($y * 200) / 200.0}]
+  box [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+      [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+  $draw
+}
+
 proc via1 {x y} {
-  box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] \
-      [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-  sky130::via1_draw
+  via sky130::via1_draw 0.13 $x $y
 }
 
 proc via2 {x y} {
-  box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] \
-      [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-  sky130::via2_draw
+  via sky130::via2_draw 0.14 $x $y
 }
 
 proc via3 {x y} {
-  box [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] \
-      [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
-  sky130::via3_draw
+  via sky130::via3_draw 0.16 $x $y
 }
 
 # contacted substrate or well tap in the box, with li and mcon

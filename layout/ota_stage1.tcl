@@ -3,9 +3,10 @@
 # ---------------------------------------------------------------------------
 # Run from build/layout by 'make build/layout/ota_stage1.gds'.
 
-drc off
 units internal
+drc off
 snap internal
+source [file join [file dirname [info script]] draw.tcl]
 
 # ---------------------------------------------------------------------------
 # Floorplan constants (um)
@@ -26,30 +27,9 @@ set well_gap    1.0      ;# p tap to n-well edge
 set well_over   0.35     ;# n-well beyond its n taps
 set edge_gap    0.6      ;# ring tap to spine
 
+# plain number on the 5 nm grid, for keys and arithmetic
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [grid [expr {min($x0, $x1)}]]um [grid [expr {min($y0, $y1)}]]um \
-        [grid [expr {max($x0, $x1)}]]um [grid [expr {max($y0, $y1)}]]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    box [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um \
-        [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    box [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um \
-        [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
-    sky130::via2_draw
 }
 
 set notes {}
@@ -106,22 +86,16 @@ load ota_stage1
 # ---------------------------------------------------------------------------
 # Taps
 # ---------------------------------------------------------------------------
-# Every tap contact is kept for the tap distance check at the end. A tap's
-# contact stops short of its ends by inset, so that strips, columns and
-# ring sides can cross without their contacts meeting.
-
-set taps {}
+# A tap's contact stops short of its ends by inset, so that strips, columns
+# and ring sides can cross without their contacts meeting.
 
 proc tap {supply x0 y0 x1 y1 {inset 0.3}} {
-    global taps
     if {$supply eq "VSS"} {
         set diff psd
         set contact psc
-        set kind p
     } else {
         set diff nsd
         set contact nsc
-        set kind n
     }
     rect $diff [expr {$x0 + 0.04}] [expr {$y0 + 0.04}] \
                [expr {$x1 - 0.04}] [expr {$y1 - 0.04}]
@@ -141,7 +115,6 @@ proc tap {supply x0 y0 x1 y1 {inset 0.3}} {
     rect $contact {*}$cut
     rect mcon     {*}$cut
     rect m1       $x0 $y0 $x1 $y1
-    lappend taps [list $kind {*}$cut]
 }
 
 proc strip {supply half y {height 0.5}} {
@@ -234,11 +207,11 @@ proc draw_wiring {} {
 # odd, so single fingers have the drain on the left and even units have
 # their sources outside. With columns, a tap column stands between units;
 # columns {left right} sets its spaces to the units on either side.
-
-set stripes {}
+# Track heights fall off the 5 nm grid. Every via centre is snapped first,
+# because an off-grid centre gives a via box too small for its cut.
 
 proc row {base spec} {
-    global dev tap_space unit_space gate_pitch stripes
+    global dev tap_space unit_space gate_pitch
     set flip    0
     set columns 0
     dict with spec {}
@@ -319,11 +292,6 @@ proc row {base spec} {
         box 0um 0um 0um 0um
         getcell $cell child 0 0 parent ${x}um [grid [expr {$centre + $lift}]]um
         set half [expr {$width / 2.0}]
-        for {set stripe 0} {$stripe <= $nf} {incr stripe} {
-            set sx [expr {$x + ($stripe - $nf / 2.0) * $finger}]
-            lappend stripes [list $type [expr {$sx - 0.145}] $bottom \
-                                        [expr {$sx + 0.145}] $top]
-        }
 
         # dummy: every stripe down to the strip, both pad rows joined
         if {$kind eq "X"} {
@@ -349,7 +317,7 @@ proc row {base spec} {
                         [expr {$sx + 0.115}] [expr {$diff_low + $sign * 0.1}]
             } else {
                 set y [expr {$y0 + $sign * [dict get $sd_at $net]}]
-                via1 $sx $y
+                via1 [grid $sx] [grid $y]
                 touch $net $y $sx
             }
         }
@@ -358,7 +326,7 @@ proc row {base spec} {
         rect m1 [expr {$x - $reach}] $pad_low_y [expr {$x + $reach}] $pad_high_y
         set gy [expr {$y0 + $sign * [dict get $gate_at $gate]}]
         rect m1 [expr {$x - 0.15}] $pad_low_y [expr {$x + 0.15}] [expr {$gy + $sign * 0.13}]
-        via1 $x $gy
+        via1 $x [grid $gy]
         touch $gate $gy $x
     }
 
@@ -569,13 +537,21 @@ riser INN  -$rim
 riser INP   $rim
 riser VBP  -$rim
 
-# The gate tracks of the pair run from edge to edge, under both input
-# risers, so that INP and INN stay mirror images of each other.
-foreach net {INN INP} {
-    foreach y [heights $net] {
-        touch $net $y -$rim
-        touch $net $y $rim
-    }
+# Each gate track of the pair runs from its own riser to the outermost pair
+# unit on the far side. INN and INP tracks then have one length, mirrored
+# about x = 0, and neither passes under the other input's riser.
+set far 0
+foreach y [heights INN] {
+    set far [expr {max($far, $track_high([list INN $y]))}]
+}
+foreach y [heights INP] {
+    set far [expr {max($far, -$track_low([list INP $y]))}]
+}
+foreach y [heights INN] {
+    touch INN $y $far
+}
+foreach y [heights INP] {
+    touch INP $y -$far
 }
 
 # single tracks out to the left edge
@@ -589,13 +565,9 @@ draw_wiring
 # Labels
 # ---------------------------------------------------------------------------
 
-proc pin {name layer x y {port 0}} {
-    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
-        [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $name c $layer
-    if {$port} {
-        port make
-    }
+# port on existing metal, with its note for the picture
+proc port_at {name layer x y} {
+    pin $name $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     note $x $y $name
 }
 
@@ -611,54 +583,21 @@ set inn_y [lindex [heights INN] 0]
 set inp_y [lindex [heights INP] end]
 set vbp_y [lindex [heights VBP] 0]
 
-pin VSS   metal1 0                [expr {$rail_h / 2}]  1
-pin VDD   metal1 $right           $vdd_y                1
-pin INN   metal3 -$rim            $inn_y                1
-pin INP   metal3 $rim             $inp_y                1
-pin S1    metal3 1.0              [expr {$top - 0.1}]   1
-pin VBN   metal2 $left            [heights VBN]         1
-pin VBTC  metal2 $left            [heights VBTC]        1
-pin VBLC  metal2 $left            [heights VBLC]        1
-pin VBP   metal3 -$rim            $vbp_y                1
-pin VBPC  metal2 $left            [heights VBPC]        1
+port_at VSS  metal1 0       [expr {$rail_h / 2}]
+port_at VDD  metal1 $right  $vdd_y
+port_at INN  metal3 -$rim   $inn_y
+port_at INP  metal3 $rim    $inp_y
+port_at S1   metal3 1.0     [expr {$top - 0.1}]
+port_at VBN  metal2 $left   [heights VBN]
+port_at VBTC metal2 $left   [heights VBTC]
+port_at VBLC metal2 $left   [heights VBLC]
+port_at VBP  metal3 -$rim   $vbp_y
+port_at VBPC metal2 $left   [heights VBPC]
 
 foreach net {TAIL TX F1 F2 D1 Y1 Y2} {
     set y [lindex [heights $net] 0]
-    box [grid [expr {[low_end $net $y] - 0.1}]]um [grid [expr {$y - 0.1}]]um \
-        [grid [expr {[low_end $net $y] + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $net c metal2
-}
-
-# ---------------------------------------------------------------------------
-# Tap distance
-# ---------------------------------------------------------------------------
-# Every point of source and drain diffusion is measured to the nearest tap
-# contact of its own kind, as the kit's latch-up rule does, on a 0.25 um
-# step along each stripe.
-
-proc to_rect {x y x0 y0 x1 y1} {
-    set dx [expr {max($x0 - $x, 0, $x - $x1)}]
-    set dy [expr {max($y0 - $y, 0, $y - $y1)}]
-    return [expr {hypot($dx, $dy)}]
-}
-
-set worst 0.0
-foreach entry $stripes {
-    lassign $entry type x0 y0 x1 y1
-    set kind [expr {$type eq "n" ? "p" : "n"}]
-    set steps [expr {int(ceil(($y1 - $y0) / 0.25))}]
-    for {set i 0} {$i <= $steps} {incr i} {
-        set y [expr {$y0 + ($y1 - $y0) * $i / $steps}]
-        foreach x [list $x0 $x1] {
-            set near 1e9
-            foreach contact $taps {
-                if {[lindex $contact 0] eq $kind} {
-                    set near [expr {min($near, [to_rect $x $y {*}[lrange $contact 1 end]])}]
-                }
-            }
-            set worst [expr {max($worst, $near)}]
-        }
-    }
+    set x [low_end $net $y]
+    net_label $net metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # ---------------------------------------------------------------------------
@@ -680,19 +619,20 @@ note -$nmos_half [expr {$axis + $tap_w / 2}] "guard ring"
 note [expr {-$source_half + $tap_w / 2}] $middle "taps"
 
 # ---------------------------------------------------------------------------
-# Output
+# Checks and output
 # ---------------------------------------------------------------------------
+# A Tcl error would end this script but not Magic, which then exits 0 and
+# leaves an older GDS in place, so a failed check exits 1 itself.
 
-select top cell
-set size [box size]
-set width  [expr {[lindex $size 0] / 200.0}]
-set height [expr {[lindex $size 1] / 200.0}]
-puts [format "ota_stage1 size %.2f %.2f" $width $height]
-puts [format "ota_stage1 largest device-to-tap distance %.2f um" $worst]
+set distance [tap_reach ota_stage1]
+if {$distance > 8.0} {
+    puts stderr [format "ota_stage1 device-to-tap distance %.2f um exceeds 8 um" $distance]
+    exit 1
+}
 
 set file [open ota_stage1.notes w]
 puts $file [join $notes \n]
 close $file
 
-gds write ota_stage1
+write_cell ota_stage1
 quit -noprompt

@@ -333,7 +333,7 @@ model=nfet_01v8
 spiceprefix=X
 text_size_1=0 text_size_2=0 text_size_3=0 text_size_4=0 text_size_7=0}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 70 0 0 {name=MEP
-L=0.15
+L=0.5
 W=2
 nf=1
 mult=1
@@ -347,7 +347,35 @@ model=pfet_01v8
 spiceprefix=X
 text_size_1=0 text_size_2=0 text_size_3=0 text_size_4=0 text_size_7=0}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 250 0 0 {name=MEN
-L=0.15
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+text_size_1=0 text_size_2=0 text_size_3=0 text_size_4=0 text_size_7=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2170 70 0 0 {name=MBP
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+text_size_1=0 text_size_2=0 text_size_3=0 text_size_4=0 text_size_7=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2170 250 0 0 {name=MBN
+L=0.5
 W=1
 nf=1
 mult=1
@@ -466,7 +494,7 @@ C {lab_pin.sym} 0 490 0 1 {name=l5 sig_type=std_logic lab=IBS text_size_0=0.25}
 C {lab_pin.sym} 0 625.0 0 1 {name=l6 sig_type=std_logic lab=RN_1 text_size_0=0.18}
 C {lab_pin.sym} -20 660 0 0 {name=l7 sig_type=std_logic lab=VSS text_size_0=0.2}
 C {lab_pin.sym} 0 800 0 1 {name=l8 sig_type=std_logic lab=NX0 text_size_0=0.25}
-C {lab_pin.sym} 40 760 0 1 {name=l9 sig_type=std_logic lab=VBTC text_size_0=0.25}
+C {lab_pin.sym} 40 760 0 1 {name=l9 sig_type=std_logic lab=VBNC text_size_0=0.25}
 C {lab_pin.sym} 380 120 0 0 {name=l10 sig_type=std_logic lab=PX0 text_size_0=0.25}
 C {lab_pin.sym} 340 70 0 0 {name=l11 sig_type=std_logic lab=VBP text_size_0=0.25}
 C {lab_pin.sym} 380 295.0 0 1 {name=l12 sig_type=std_logic lab=RP_1 text_size_0=0.18}
@@ -498,52 +526,60 @@ C {lab_pin.sym} 1920 40 0 1 {name=l37 sig_type=std_logic lab=VDD text_size_0=0.2
 C {lab_pin.sym} 1920 70 0 1 {name=l38 sig_type=std_logic lab=VDD text_size_0=0.2}
 C {lab_pin.sym} 1920 280 0 1 {name=l39 sig_type=std_logic lab=VSS text_size_0=0.25}
 C {lab_pin.sym} 1920 250 0 1 {name=l40 sig_type=std_logic lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 2320 840 0 1 {name=l41 sig_type=std_logic lab=VBN text_size_0=0.25}
-C {lab_pin.sym} 2280 870 0 0 {name=l42 sig_type=std_logic lab=ENB text_size_0=0.25}
-C {lab_pin.sym} 2320 900 0 1 {name=l43 sig_type=std_logic lab=VSS text_size_0=0.25}
-C {lab_pin.sym} 2320 870 0 1 {name=l44 sig_type=std_logic lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 2520 840 0 1 {name=l45 sig_type=std_logic lab=VBNC text_size_0=0.25}
-C {lab_pin.sym} 2480 870 0 0 {name=l46 sig_type=std_logic lab=ENB text_size_0=0.25}
-C {lab_pin.sym} 2520 900 0 1 {name=l47 sig_type=std_logic lab=VSS text_size_0=0.25}
-C {lab_pin.sym} 2520 870 0 1 {name=l48 sig_type=std_logic lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 2720 840 0 1 {name=l49 sig_type=std_logic lab=VBTC text_size_0=0.25}
-C {lab_pin.sym} 2680 870 0 0 {name=l50 sig_type=std_logic lab=ENB text_size_0=0.25}
-C {lab_pin.sym} 2720 900 0 1 {name=l51 sig_type=std_logic lab=VSS text_size_0=0.25}
-C {lab_pin.sym} 2720 870 0 1 {name=l52 sig_type=std_logic lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 2920 840 0 1 {name=l53 sig_type=std_logic lab=VBLC text_size_0=0.25}
-C {lab_pin.sym} 2880 870 0 0 {name=l54 sig_type=std_logic lab=ENB text_size_0=0.25}
-C {lab_pin.sym} 2920 900 0 1 {name=l55 sig_type=std_logic lab=VSS text_size_0=0.25}
-C {lab_pin.sym} 2920 870 0 1 {name=l56 sig_type=std_logic lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 2320 100 0 1 {name=l57 sig_type=std_logic lab=VBP text_size_0=0.25}
-C {lab_pin.sym} 2280 70 0 0 {name=l58 sig_type=std_logic lab=EN text_size_0=0.25}
-C {lab_pin.sym} 2320 40 0 1 {name=l59 sig_type=std_logic lab=VDD text_size_0=0.25}
-C {lab_pin.sym} 2320 70 0 1 {name=l60 sig_type=std_logic lab=VDD text_size_0=0.2}
-C {lab_pin.sym} 2520 100 0 1 {name=l61 sig_type=std_logic lab=VBPC text_size_0=0.25}
-C {lab_pin.sym} 2480 70 0 0 {name=l62 sig_type=std_logic lab=EN text_size_0=0.25}
-C {lab_pin.sym} 2520 40 0 1 {name=l63 sig_type=std_logic lab=VDD text_size_0=0.25}
-C {lab_pin.sym} 2520 70 0 1 {name=l64 sig_type=std_logic lab=VDD text_size_0=0.2}
-C {lab_pin.sym} 2720 100 0 1 {name=l65 sig_type=std_logic lab=VBP2 text_size_0=0.25}
-C {lab_pin.sym} 2680 70 0 0 {name=l66 sig_type=std_logic lab=EN text_size_0=0.25}
-C {lab_pin.sym} 2720 40 0 1 {name=l67 sig_type=std_logic lab=VDD text_size_0=0.25}
-C {lab_pin.sym} 2720 70 0 1 {name=l68 sig_type=std_logic lab=VDD text_size_0=0.2}
-C {lab_pin.sym} 0 760 0 0 {name=l69 sig_type=std_logic lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 0 870 0 0 {name=l70 sig_type=std_logic lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 380 760 0 1 {name=l71 sig_type=std_logic lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 380 870 0 1 {name=l72 sig_type=std_logic lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 380 170 0 1 {name=l73 sig_type=std_logic lab=VDD text_size_0=0.2}
-C {lab_pin.sym} 380 70 0 1 {name=l74 sig_type=std_logic lab=VDD text_size_0=0.2}
-C {lab_pin.sym} 700 760 0 1 {name=l75 sig_type=std_logic lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 700 870 0 1 {name=l76 sig_type=std_logic lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 700 70 0 1 {name=l77 sig_type=std_logic lab=VDD text_size_0=0.2}
-C {lab_pin.sym} 1020 170 0 1 {name=l78 sig_type=std_logic lab=VDD text_size_0=0.2}
-C {lab_pin.sym} 1020 70 0 1 {name=l79 sig_type=std_logic lab=VDD text_size_0=0.2}
-C {lab_pin.sym} 1020 890 0 1 {name=l80 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 2190 40 0 1 {name=l41 sig_type=std_logic lab=VDD text_size_0=0.25}
+C {lab_pin.sym} 2190 70 0 1 {name=l42 sig_type=std_logic lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 2190 280 0 1 {name=l43 sig_type=std_logic lab=VSS text_size_0=0.25}
+C {lab_pin.sym} 2190 250 0 1 {name=l44 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 2150 70 0 0 {name=l45 sig_type=std_logic lab=ENB text_size_0=0.25}
+C {lab_pin.sym} 2150 250 0 0 {name=l46 sig_type=std_logic lab=ENB text_size_0=0.25}
+C {lab_pin.sym} 2190 100 0 1 {name=l47 sig_type=std_logic lab=ENP text_size_0=0.25}
+C {lab_pin.sym} 2320 840 0 1 {name=l48 sig_type=std_logic lab=VBN text_size_0=0.25}
+C {lab_pin.sym} 2280 870 0 0 {name=l49 sig_type=std_logic lab=ENB text_size_0=0.25}
+C {lab_pin.sym} 2320 900 0 1 {name=l50 sig_type=std_logic lab=VSS text_size_0=0.25}
+C {lab_pin.sym} 2320 870 0 1 {name=l51 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 2520 840 0 1 {name=l52 sig_type=std_logic lab=VBNC text_size_0=0.25}
+C {lab_pin.sym} 2480 870 0 0 {name=l53 sig_type=std_logic lab=ENB text_size_0=0.25}
+C {lab_pin.sym} 2520 900 0 1 {name=l54 sig_type=std_logic lab=VSS text_size_0=0.25}
+C {lab_pin.sym} 2520 870 0 1 {name=l55 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 2720 840 0 1 {name=l56 sig_type=std_logic lab=VBTC text_size_0=0.25}
+C {lab_pin.sym} 2680 870 0 0 {name=l57 sig_type=std_logic lab=ENB text_size_0=0.25}
+C {lab_pin.sym} 2720 900 0 1 {name=l58 sig_type=std_logic lab=VSS text_size_0=0.25}
+C {lab_pin.sym} 2720 870 0 1 {name=l59 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 2920 840 0 1 {name=l60 sig_type=std_logic lab=VBLC text_size_0=0.25}
+C {lab_pin.sym} 2880 870 0 0 {name=l61 sig_type=std_logic lab=ENB text_size_0=0.25}
+C {lab_pin.sym} 2920 900 0 1 {name=l62 sig_type=std_logic lab=VSS text_size_0=0.25}
+C {lab_pin.sym} 2920 870 0 1 {name=l63 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 2320 100 0 1 {name=l64 sig_type=std_logic lab=VBP text_size_0=0.25}
+C {lab_pin.sym} 2280 70 0 0 {name=l65 sig_type=std_logic lab=ENP text_size_0=0.25}
+C {lab_pin.sym} 2320 40 0 1 {name=l66 sig_type=std_logic lab=VDD text_size_0=0.25}
+C {lab_pin.sym} 2320 70 0 1 {name=l67 sig_type=std_logic lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 2520 100 0 1 {name=l68 sig_type=std_logic lab=VBPC text_size_0=0.25}
+C {lab_pin.sym} 2480 70 0 0 {name=l69 sig_type=std_logic lab=ENP text_size_0=0.25}
+C {lab_pin.sym} 2520 40 0 1 {name=l70 sig_type=std_logic lab=VDD text_size_0=0.25}
+C {lab_pin.sym} 2520 70 0 1 {name=l71 sig_type=std_logic lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 2720 100 0 1 {name=l72 sig_type=std_logic lab=VBP2 text_size_0=0.25}
+C {lab_pin.sym} 2680 70 0 0 {name=l73 sig_type=std_logic lab=ENP text_size_0=0.25}
+C {lab_pin.sym} 2720 40 0 1 {name=l74 sig_type=std_logic lab=VDD text_size_0=0.25}
+C {lab_pin.sym} 2720 70 0 1 {name=l75 sig_type=std_logic lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 0 760 0 0 {name=l76 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 0 870 0 0 {name=l77 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 380 760 0 1 {name=l78 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 380 870 0 1 {name=l79 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 380 170 0 1 {name=l80 sig_type=std_logic lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 380 70 0 1 {name=l81 sig_type=std_logic lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 700 760 0 1 {name=l82 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 700 870 0 1 {name=l83 sig_type=std_logic lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 700 70 0 1 {name=l84 sig_type=std_logic lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 1020 170 0 1 {name=l85 sig_type=std_logic lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 1020 70 0 1 {name=l86 sig_type=std_logic lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 1020 890 0 1 {name=l87 sig_type=std_logic lab=VSS text_size_0=0.2}
 N 1800 160 1880 160 {lab=EN}
 N 1880 160 1880 250 {lab=EN}
 N 1880 70 1880 160 {lab=EN}
 N 1920 100 1920 160 {lab=ENB}
 N 1920 160 1920 220 {lab=ENB}
 N 1920 160 2100 160 {lab=ENB}
+N 2190 100 2190 220 {lab=ENP}
 N -300 440 -200 440 {lab=IBIAS}
 N 1020 430 1020 845 {lab=LD}
 N 1020 845 1020 860 {lab=LD}
@@ -645,8 +681,8 @@ T {14k, 0.14 V puts the
 sinks' V_DS near the
 reference's} -40 570 0 1 0.2 0.2 {layer=14}
 T {unit as RN0} -40 630 0 1 0.2 0.2 {layer=14}
-T {tail cascode unit on the tail's
-own line} -10 790 0 1 0.2 0.2 {layer=14}
+T {tail cascode unit, on VBNC so
+IBIAS never waits for VBTC} -10 790 0 1 0.2 0.2 {layer=14}
 T {unit 5 uA, V_DS equal to the tail
 units'} -10 900 0 1 0.2 0.2 {layer=14}
 T {op-amp source unit, VBP 0.3 V at
@@ -673,8 +709,12 @@ T {unit cascode} 1530 200 0 0 0.2 0.2 {layer=14}
 T {tail cascode unit, as a diode} 1530 790 0 0 0.2 0.2 {layer=14}
 T {triode, W/L 1.75 sets V_DS at 1.5
 Vdsat} 1530 900 0 0 0.2 0.2 {layer=14}
-T {EN inverter} 1930 100 0 0 0.2 0.2 {layer=14}
-T {EN inverter} 1930 280 0 0 0.2 0.2 {layer=14}
+T {as MEP} 2200 100 0 0 0.2 0.2 {layer=14}
+T {as MEN} 2200 280 0 0 0.2 0.2 {layer=14}
+T {EN inverter, L 0.5 um like every
+logic pfet} 1930 100 0 0 0.2 0.2 {layer=14}
+T {L as MEP keeps the threshold near
+mid-supply} 1930 280 0 0 0.2 0.2 {layer=14}
 T {clamp, pA off-leakage} 2330 900 0 0 0.2 0.2 {layer=14}
 T {clamp} 2530 900 0 0 0.2 0.2 {layer=14}
 T {clamp} 2730 900 0 0 0.2 0.2 {layer=14}

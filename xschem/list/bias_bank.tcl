@@ -14,16 +14,18 @@ proc chain {name units from to comment {length 23}} {
 }
 
 # NMOS reference, two units for 10 uA
-# IBIAS itself sets VBNC, and VBP hangs from VBNC and VBN alone. Should VBTC
-# start at zero, IBIAS lifts VBNC and VBN until VBP falls and MPL4 feeds
-# VBTC, so the bank has no zero-current state.
+# IBIAS itself sets VBNC, and the reference cascode sits on VBNC like the
+# sinks' cascodes, so IBIAS has its path the moment it flows and VBN never
+# waits for VBTC (a cascode on VBTC let VBN reach the pin's compliance while
+# VBP fell). VBP hangs from VBNC and VBN alone, so the bank has no
+# zero-current state.
 # The switch is a pfet because the pin sits near 1 V at ss_cold, where an
 # nfet with its gate at VDD would pass half the current. Its well sits on the
 # pin, which removes the body effect that doubled its drop.
 fet MSW pfet_01v8_lvt IBS ENB IBIAS IBIAS 30 2 "32 mV drop at ss_cold, 8 nA off at ff_hot"
 chain RI 1 IBS VBNC "pin isolation, filters pad noise off VBNC"
 chain RN 2 VBNC VBN "14k, 0.14 V puts the sinks' V_DS near the reference's" 14
-fet {MNC0[1:0]} nfet_01v8 VBN VBTC NX0 VSS 20 1 "tail cascode unit on the tail's own line"
+fet {MNC0[1:0]} nfet_01v8 VBN VBNC NX0 VSS 20 1 "tail cascode unit, on VBNC so IBIAS never waits for VBTC"
 fet {MNL0[1:0]} nfet_01v8 NX0 VBN VSS VSS 20 2 "unit 5 uA, V_DS equal to the tail units'"
 
 # NMOS sink for the PMOS reference
@@ -63,16 +65,20 @@ fet MTD nfet_01v8 VBTC VBTC TB VSS 20 1 "tail cascode unit, as a diode"
 fet MTB nfet_01v8 TB VBTC VSS VSS 3.5 2 "triode, W/L 1.75 sets V_DS at 1.5 Vdsat"
 
 # shutdown
-# EN low opens the IBIAS path and pulls every gate line to its off rail.
-fet MEP pfet_01v8 ENB EN VDD VDD 2 0.15 "EN inverter"
-fet MEN nfet_01v8 ENB EN VSS VSS 1 0.15 "EN inverter"
+# EN low opens the IBIAS path and pulls every gate line to its off rail. The
+# PMOS clamps take EN again from a second inverter, so they let go at the
+# same EN level as the NMOS clamps on a slow EN edge.
+fet MEP pfet_01v8 ENB EN VDD VDD 2 0.5 "EN inverter, L 0.5 um like every logic pfet"
+fet MEN nfet_01v8 ENB EN VSS VSS 1 0.5 "L as MEP keeps the threshold near mid-supply"
+fet MBP pfet_01v8 ENP ENB VDD VDD 2 0.5 "as MEP"
+fet MBN nfet_01v8 ENP ENB VSS VSS 1 0.5 "as MEN"
 fet MKN0 nfet_01v8 VBN ENB VSS VSS 1 0.5 "clamp, pA off-leakage"
 fet MKN1 nfet_01v8 VBNC ENB VSS VSS 1 0.5 "clamp"
 fet MKN2 nfet_01v8 VBTC ENB VSS VSS 1 0.5 "clamp"
 fet MKN3 nfet_01v8 VBLC ENB VSS VSS 1 0.5 "clamp"
-fet MKP0 pfet_01v8 VBP EN VDD VDD 1 0.5 "clamp"
-fet MKP1 pfet_01v8 VBPC EN VDD VDD 1 0.5 "clamp"
-fet MKP2 pfet_01v8 VBP2 EN VDD VDD 1 0.5 "clamp"
+fet MKP0 pfet_01v8 VBP ENP VDD VDD 1 0.5 "clamp"
+fet MKP1 pfet_01v8 VBPC ENP VDD VDD 1 0.5 "clamp"
+fet MKP2 pfet_01v8 VBP2 ENP VDD VDD 1 0.5 "clamp"
 
 # ---------------------------------------------------------------------------
 # Drawing
@@ -116,7 +122,7 @@ note {MNL0[1:0]}
 # VBNC and VBN buses
 link -net VBNC 0,555 110,555 110,700
 link -net VBNC 80,700 1300,700
-label {MNC0[1:0].G} -net VBTC
+label {MNC0[1:0].G} -net VBNC
 link -net VBN 0,710 100,710 100,815
 link -net VBN 80,815 1300,815
 link 80,815 80,870 {MNL0[1:0].G}
@@ -237,6 +243,18 @@ port EN 1800,160
 link -net EN 1800,160 1880,160
 port ENB 2100,160 -side right
 link -net ENB 1920,160 2100,160
+at MBP 2170 70
+at MBN 2170 250
+label MBP.S -net VDD
+label MBP.B -net VDD
+label MBN.S -net VSS
+label MBN.B -net VSS
+label MBP.G -net ENB
+label MBN.G -net ENB
+link MBP.D MBN.D
+label MBP.D -net ENP
+note MBP
+note MBN
 at MKN0 2300 870
 at MKN1 2500 870
 at MKN2 2700 870
@@ -261,15 +279,15 @@ label MKN3.G -net ENB
 label MKN3.S -net VSS
 label MKN3.B -net VSS
 label MKP0.D -net VBP
-label MKP0.G -net EN
+label MKP0.G -net ENP
 label MKP0.S -net VDD
 label MKP0.B -net VDD
 label MKP1.D -net VBPC
-label MKP1.G -net EN
+label MKP1.G -net ENP
 label MKP1.S -net VDD
 label MKP1.B -net VDD
 label MKP2.D -net VBP2
-label MKP2.G -net EN
+label MKP2.G -net ENP
 label MKP2.S -net VDD
 label MKP2.B -net VDD
 note MEP
