@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 CELLS    := bias_bank ota_stage1 ota_stage2 ota_stage2_a3 gain_select diff_network
-DRAWN    := ota_stage1 bias_bank diff_network ota_stage2 ota_stage2_a3
+DRAWN    := ota_stage1 bias_bank gain_select diff_network ota_stage2 ota_stage2_a3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
