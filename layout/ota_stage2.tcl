@@ -26,7 +26,7 @@ proc note {x y text} {
 # common-source units and the nulling resistor, S1 entering at the left;
 # the PMOS source row in its n-well ring, VDD along the top edge.
 
-set cap_size    33       ;# CC, square
+set cap_size    32       ;# CC, square
 set cap_left    1.0      ;# least gap from the left edge to the frame
 set edge_gap    0.7      ;# n-well from the cell edge
 set well_tap    0.32     ;# n-well beyond its n-tap contacts

@@ -61,8 +61,8 @@ spiceprefix=X
 mult=1
 text_size_0=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 30 2 1 {name=CC
-W=33
-L=33
+W=32
+L=32
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -91,8 +91,9 @@ N 60 200 60 240 {lab=VSS}
 N 60 240 300 240 {lab=VSS}
 N -160 60 -160 100 {lab=Z}
 T {ota_stage2} -380 -230 0 0 0.4 0.4 {}
-T {2.2 pF, sets GBW for the G
-= 100 bandwidth at ss_hot} -190 25 0 1 0.2 0.2 {layer=14}
+T {2.1 pF with 0.1 pF of
+drawn overlap, sets GBW at
+ss_hot} -190 25 0 1 0.2 0.2 {layer=14}
 T {7.0k, LHP zero below GBW
 at ss with low R, 1/gm2 is
 1.1k} -190 90 0 1 0.2 0.2 {layer=14}

@@ -17,7 +17,7 @@ fet MK nfet_01v8 S1 ENB VSS VSS 1 0.5 "short drain, 1 fF on S1"
 
 # Miller branch
 res RZ S1 Z VSS 1 20 "7.0k, LHP zero below GBW at ss with low R, 1/gm2 is 1.1k"
-mim CC Z OUT 33 33 "2.2 pF, sets GBW for the G = 100 bandwidth at ss_hot"
+mim CC Z OUT 32 32 "2.1 pF with 0.1 pF of drawn overlap, sets GBW at ss_hot"
 
 # ---------------------------------------------------------------------------
 # Drawing
