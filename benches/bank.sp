@@ -14,7 +14,8 @@ vdd     vdd      0  {vdd}
 vddref  vdd_ref  0  {vdd}
 
 * bias reference, as in the amplifier fixture
-iref    pref  0        10u
+.param ibias_ref=10u
+iref    pref  0        {ibias_ref}
 xmref   pref  pref  vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmout   source pref vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rsource source 0     10Meg
