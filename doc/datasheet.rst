@@ -89,16 +89,16 @@ The pins of the ina cell are listed in the table below.
 =============================
 
 The rows below come from ``.ci/run`` (``signoff run signoff/ina.toml``) on a
-fresh clone of commit e1fbd5a, with SIGNOFF PASS. Each figure spans the
-five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V at -40 and 85 C
-with high resistors and capacitors, ff 1.98 V at -40 and 85 C with low
-ones) and the input common modes of 0.8 and 1.0 V where a row names them.
-The typical column is the tt corner. The input stage (ota_stage1) and the
-bias bank are simulated from their extracted layouts (capacitance only),
-the other cells from their schematic netlists with estimated wire loads.
-Inputs are driven through 1 kOhm each and OUT drives 2 pF of routing and a
-4 pF sampling capacitor through the ADC's bootstrapped switch. EN is high
-except in the shutdown and wake-up rows.
+fresh clone of commit 8f0fceb, with SIGNOFF PASS. Each figure spans the
+five corners of the locked limits (tt 1.8 V 27 C; ss 1.62 V at -40 and
+85 C with high resistors and capacitors; ss 1.62 V 85 C with low ones; ff
+1.98 V 85 C with low ones) and the input common modes of 0.8 and 1.0 V
+where a row names them. The typical column is the tt corner. Every leaf
+cell is simulated from its extracted layout (capacitance only), and the
+wires between the cells carry estimated loads. Inputs are driven through 1
+kOhm each and OUT drives 2 pF of routing and a 4 pF sampling capacitor
+through the ADC's bootstrapped switch. EN is high except in the shutdown
+and wake-up rows.
 
 .. list-table::
    :header-rows: 1
@@ -112,136 +112,145 @@ except in the shutdown and wake-up rows.
      - Source
    * - Offset sigma, input-referred
      - G = 100, 30 mismatch samples at each corner
-     -
-     - 0.448
-     - 0.453
+     - 
+     - 0.507
+     - 0.513
      - mV
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Offset sigma, input-referred
      - G = 100, 300 samples, tt and ss_cold (``make offset300``)
-     -
-     - 0.409
-     - 0.417
+     - 
+     - 0.418
+     - 0.427
      - mV
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Systematic offset, magnitude
      - G = 100, no mismatch
-     -
+     - 
      - 1.6
-     - 2.6
+     - 2.5
      - uV
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Gain error, G = 100
      - end points at +-5 mV
-     - -0.279
+     - -0.297
      - -0.20
-     - -0.171
+     - -0.196
      - %
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Gain error, G = 10
      - end points at +-50 mV
-     - -0.013
+     - -0.012
      - -0.001
-     - 0.007
+     - -0.0003
      - %
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Gain error, G = 100, mismatch
-     - 30 samples at ss, 1.62 V (300 samples: -1.18 to 0.49, ``make swing300``)
-     - -1.178
-     -
-     - 0.327
+     - 30 samples at ss, 1.62 V
+     - -0.884
+     - 
+     - 0.522
      - %
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - CMRR at DC
      - G = 100, 0.8 to 1.0 V, worst of 30 samples
-     - 88.7
-     - 89.2
-     -
+     - 89.6
+     - 90.1
+     - 
      - dB
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - -3 dB bandwidth, G = 100
      - into the ADC load
-     - 177.2
-     - 256.9
-     - 365.0
+     - 176.0
+     - 255.3
+     - 288.0
      - kHz
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - -3 dB bandwidth, G = 10
      - into the ADC load
-     - 974
-     - 1392
-     - 2061
+     - 931
+     - 1319
+     - 1742
      - kHz
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Phase margin, worst loop, G = 100
      - A1, A2, A3 and the common-mode loop
-     - 60.1
-     - 69.7
-     -
+     - 61.8
+     - 75.1
+     - 
      - deg
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Phase margin, worst loop, G = 10
      - as above
-     - 59.2
-     - 69.8
-     -
+     - 60.5
+     - 75.2
+     - 
      - deg
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Input noise density
      - G = 100, 10 kHz, 1 kOhm sources included
-     -
-     - 26.1
-     - 29.4
+     - 
+     - 26.2
+     - 29.5
      - nV/rtHz
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Supply current
      - EN high; tt, 1.8 V, 27 C
-     -
-     - 456.4
-     -
+     - 
+     - 453.1
+     - 
      - uA
-     - extracted stage 1 and bank
+     - every leaf extracted
+   * - Peak supply current
+     - power-up, EN rising, IBIAS arriving late
+     - 
+     - 
+     - 0.462
+     - mA
+     - every leaf extracted
    * - Supply current in shutdown
-     - EN low, IBIAS driven
-     -
-     - 0.64
-     - 96.4
+     - EN low, IBIAS driven, RANGE low or high
+     - 
+     - 0.23
+     - 1.07
      - nA
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - IBIAS pin current in shutdown
      - EN low
-     -
+     - 
      - 0.028
-     - 8.24
+     - 8.25
      - nA
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Wake-up time
      - EN rising to OUT within 1 mV of its final value, G = 100, +FS/2
-     - 5.25
-     - 7.02
-     - 9.63
+     - 11.99
+     - 12.62
+     - 14.55
      - us
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Gain error on the ADC sample
      - +-FS/2 in both ranges, from power-up, RANGE changed in the run
-     -
+     - 
      - 0.219
-     - 0.290
+     - 0.311
      - %
-     - extracted stage 1 and bank
+     - every leaf extracted
    * - Settled output after IBIAS start
      - G = 100, VDD already up
-     -
-     - 0.309
-     - 0.396
+     - 
+     - 0.285
+     - 0.395
      - %
-     - extracted stage 1 and bank
+     - every leaf extracted
 
 The 30-sample offset figure is one draw seen at five corners, because
 sample k has the same seed at every corner, so the 300-sample figure is the
 better estimate. In shutdown the supply current is highest at ff_hot,
-where leakage dominates; at the other four corners it stays at 0.17 to
-1.7 nA.
+where leakage dominates; at the other corners it stays at 0.18 to 0.5 nA.
+The peak supply current through power-up, EN's rise and IBIAS arriving late
+is the settled current, because IBIAS has its path through the reference
+the moment it flows.
 
 4. Typical performance curves
 =============================
@@ -291,14 +300,23 @@ in doc/records/linearity.txt (``make linearity``).
 4.6 Layouts
 -----------
 
-The drawn cells, ota_stage1 (91.70 by 170.56 um) and bias_bank (65.5 by
-63.0 um), both with no DRC violation and an LVS match in the run of
-section 3, with their device groups, dummies, guard rings, taps and pins
-named.
+The six drawn leaf cells, each with no DRC violation and an LVS match in
+the run of section 3, with their device groups, dummies, guard rings, taps
+and pins named: ota_stage1 (91.70 by 170.56 um), bias_bank (66.57 by 63.50
+um), gain_select (263.0 by 115.3 um), diff_network (171.28 by 57.33 um),
+ota_stage2 (36.01 by 52.73 um) and ota_stage2_a3 (82.72 by 52.63 um).
 
 .. image:: plots/ota_stage1_layout.png
 
 .. image:: plots/bias_bank_layout.png
+
+.. image:: plots/gain_select_layout.png
+
+.. image:: plots/diff_network_layout.png
+
+.. image:: plots/ota_stage2_layout.png
+
+.. image:: plots/ota_stage2_a3_layout.png
 
 4.7 Schematics
 --------------
@@ -361,8 +379,9 @@ block and draws its operating current only once IBIAS flows. With VDD up,
 the output settles within 0.40 % at every corner after IBIAS arrives
 (startup bench). EN low opens the IBIAS path with a pfet switch, clamps
 every bias line to its off rail and holds each second stage off; the IBIAS
-source may stay on. After EN rises OUT settles within 1 mV in at most 9.6
-us (wake-up bench). VREF must be held by a source of at
+source may stay on. After EN rises OUT settles within 1 mV in at most 14.6
+us at IBIAS 10 uA and 17.1 us at 8 uA (wake-up bench), and the supply draws
+no more than its settled current. VREF must be held by a source of at
 most 50 Ohm, since the difference network returns A3's feedback current
 into it.
 
@@ -442,7 +461,7 @@ the corners against 23.4 to 29.4 nV/rtHz for the transistors in the same
 run (the model bench's noise deck). The model is meant for bandwidth,
 settling and system simulation, not for sub-0.1 % gain accuracy.
 
-Three planted circuit faults check that the benches see slips in the
+Four planted faults check that the benches see slips in the drawn
 circuit. Each is a patch applied to a copy by the sign-off's fault check.
 The figures with the fault come from that check in the run of section 3,
 those without it from the same run's rows.
@@ -455,13 +474,16 @@ those without it from the same run's rows.
      - Figure without and with the fault
    * - Miller capacitor of A1 and A2 drawn at twice its area
      - bandwidth_g100
-     - ss_hot, vcm 1.0: 177.2 to 103.8 kHz
-   * - G = 100 tap on the A1 side one string unit off (N98)
+     - ss_hot, vcm 1.0: 176.0 to 106.1 kHz
+   * - G = 100 tap on the A1 side drawn one string unit off (N98)
      - gain_error_g100
-     - ss_hot, vcm 1.0: -0.279 to -33.45 %
+     - ss_hot_low_rc, vcm 1.0: -0.297 to -33.46 %
    * - IBIAS switch gate on EN instead of ENB
      - ibias_off
-     - ff_hot: 8.24 to 9950 nA
+     - ff_hot: 8.25 to 9950 nA
+   * - Reference cascode MNC0 drawn on VBTC
+     - wake_peak_current
+     - ff_hot: 0.460 to 8.80 mA
 
 7. Limitations
 ==============
@@ -475,11 +497,12 @@ those without it from the same run's rows.
 - There is no chopping. Offset and 1/f noise are as drawn and matched, and
   the flicker corner of the op-amp input noise lies at 3.9 to 6.9 kHz over
   the corners (model bench fit, ``make plots`` on commit 7f6f33f).
-- The common-mode loop keeps 9.3 dB of gain margin at ss_cold against the
-  project's 10 dB design target, the price of its 59.2 deg phase margin
-  (doc/margins.rst, section 4).
-- Only the input stage and the bias bank are drawn. The string, the
-  difference network and the second stages carry estimated wire loads.
+- The common-mode loop keeps 6.6 dB of gain margin at ss_cold against the
+  project's 10 dB design target, the price of its 60.5 deg phase margin at
+  ss_hot_low_rc (design note 20).
+- Every leaf cell is drawn, but the top level is not: the wires between
+  the cells carry estimated loads (S1 30 fF, OUT1 and OUT2 100 fF, FB1 and
+  FB2 20 fF).
 - EN and RANGE must be driven to the rails.
 - The model covers the enabled amplifier in continuous time only. Its
   output clamp and anti-windup limiter are fitted to DC swing and do not

@@ -495,3 +495,100 @@ V_GS instead of the tails' V_DS, and the bank bench's unit error reads
 0.93 to 2.38 % over six corners (0.78 to 2.88 % before), against 3 %. The
 wake time rises from 6.3 to 8.9 us to 11.9 to 14.2 us, because the lines
 now charge at their own currents.
+
+22. Layout and bench failures while drawing the last four leaves
+----------------------------------------------------------------
+
+Each of these was met while gain_select, diff_network, ota_stage2 and
+ota_stage2_a3 were drawn or while stage 1 and the bank moved onto the
+shared helpers, and each was found by ``signoff run`` on the cell's own
+configuration or by the build log.
+
+- The first via helpers snapped each corner of the via box to the 5 nm grid
+  on its own. A centre off the grid then gave a 0.255 um box, which the
+  kit's via procs refuse with one line on stderr and no via. Stage 1 lost
+  eight vias this way, and its LVS failed. The helpers now snap the centre
+  first.
+- Magic exits 0 when a batch script stops on a Tcl error, so make kept the
+  GDS of the previous build and the failure passed unseen. The Makefile
+  now removes the GDS before Magic runs, and every layout script stops on
+  a tap distance above 8 um.
+- The gain_select bench read a false 0.05 % string error at ss_cold with
+  the default vntol of 1 uV, from switch currents that had not converged.
+  It sets a tighter vntol. On a capacitance-only extraction its figure was
+  about 5e-6 %, so its configuration extracts R as well.
+- With every leaf extracted the G = 100 bandwidth fell from 184.8 to 168.8
+  kHz at ss_hot, vcm 1.0 V, under the 170 kHz target. Magic's extraction
+  adds the metal4-over-metal3 overlap inside each MIM capacitor to the
+  device (about 4.3 % on the Miller capacitor, 95 fF, and 64.6 fF on each
+  lead capacitor), and FB1 and FB2 came out at 37 fF against the 20 fF
+  estimate. The Miller capacitor of A1 and A2 is now 32 by 32 um, which
+  gives 176.0 kHz and 60.48 deg for the worst loop (stability and
+  bandwidth benches, commit 8f0fceb).
+- The bank bench's NMOS unit was one 20 um device while the drawn tail
+  units are two 10 um fingers, which added 1.3 % to the unit error and
+  took the extracted bank to 3.42 % at ss_hot_low_rc. The bench unit is now
+  drawn as two fingers, and the bank's row reads 2.49 % worst.
+
+23. Crossings at IBIAS -20 and +20 %
+------------------------------------
+
+With every leaf extracted, six design targets are missed at crossings of
+IBIAS +-20 % with the five corners, and one stretch row on CI's 30-sample
+draw. Each lever below was tried on the bench named, with only the changed
+cell edited in a copy of the project (commit 8f0fceb). None of them is
+built, except where a row says so, and each miss stays in the pending list
+with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - target
+     - lever and bench
+     - figures
+   * - phase margin 58 deg at ss_hot_low_rc, IBIAS -20 %
+     - nulling resistor of A1 and A2, stability bench
+     - 7.0 kOhm (built) 55.23 deg; 7.7 kOhm 57.65 deg, with 5.7 dB of gain
+       margin at ss_cold; 18 source units bought 0.75 deg for 20 uA at
+       nominal IBIAS (note 20)
+   * - G = 100 bandwidth 170 kHz at ss_hot, IBIAS -20 %
+     - Miller capacitor of A1 and A2, bandwidth and stability benches,
+       ota_stage2 from its schematic
+     - 32 um square 159.8 kHz and 54.2 deg; 30 um 174.7 kHz and 50.6 deg;
+       28 um 191.3 kHz and 46.2 deg, phase margins at the same crossing
+   * - bank sinks 30 mV above saturation
+     - RN, offset bench without mismatch, schematic bank
+     - 14 kOhm (built) 6.9 mV at ss_hot_low_rc with IBIAS -20 %; 16 kOhm
+       16.9 mV; 18 kOhm 26.9 mV, with the bank unit error at ss_cold up
+       from 4.1 to 5.2 % at 10 uA
+   * - bank unit error 3 % at IBIAS -20 %
+     - RN, bank bench, schematic bank
+     - 14, 16 and 18 kOhm give 4.53, 5.09 and 5.56 % worst over six corners
+       and IBIAS +-20 %
+   * - PMOS source units 50 mV above saturation at ss_cold, IBIAS +20 %
+     - RP unit length, offset bench without mismatch, schematic bank
+     - 23 um (built) 42.4 mV; 19 um 98.8 mV; 15 um 155.5 mV. At 19 um the
+       PMOS cascodes keep at least 170 mV and the bank margin rises from
+       39.0 to 74.9 mV, so 19 um units meet the target; the bank's resistor
+       array shares one length with RL and RI and is not yet redrawn
+   * - IBIAS switch 0.5 % of unit current at IBIAS +20 %
+     - MSW width, bank and shutdown benches, schematic bank
+     - 30 um (built) 1.11 %; 45 um 0.73 %; 60 um 0.55 %, with the IBIAS
+       pin leaking 8.3, 12.4 and 16.4 nA at ff_hot against the 10 nA row
+
+The bandwidth and phase-margin targets at IBIAS -20 % pull the Miller
+capacitor in opposite directions: the first stage's gm falls with its
+current, so both GBW and the second pole's lead fall with IBIAS, and only
+more stage-1 current meets both. The bank's sink margin and its unit error
+both follow the RN drop, which moves V_DS of the reference and the sinks
+away from the tails' (design review, section 8, F1). The switch width and
+its off-leakage at ff_hot bound each other.
+
+The stretch row offset_sigma_stretch read 0.453 mV on CI's 30-sample draw
+before this step and 0.513 mV at ss_cold after it (CI run on commit
+8f0fceb). Extracting the four new leaves changed the devices in the netlist
+and so the draw of every sample. On 300 samples the offset reads 0.418 mV
+at tt and 0.427 mV at ss_cold (``make offset300``, doc/records/offset_300.txt),
+against 0.409 and 0.417 mV before, so the stage-1 sizes are unchanged in
+effect and the 30-sample miss is sampling error.

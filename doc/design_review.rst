@@ -518,7 +518,182 @@ found the cases below.
        of the cell.
      - None needed.
 
-7. Cases with nothing to report
+7. Review of the offset, shutdown and redrawn core
+--------------------------------------------------
+
+The landed offset, shutdown and redrawn-core work was reviewed by running it
+at crossings that the lock did not judge and through EN edges that no bench
+timed. Its figures, and the repairs below, come from the benches named in
+each row with every leaf simulated from its extracted layout (capacitance
+only) and the top-level wiring estimated in spice/ina.spice, on commit
+8f0fceb unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by, figure
+   * - 45
+     - serious
+     - The common-mode loop read 55.2 deg at ss, 1.62 V, 85 C with R and C
+       low, a corner the lock never judged, and 54.69 deg once S1, OUT1,
+       OUT2, FB1 and FB2 carried wire-load estimates.
+     - The lock's fifth corner is ss_hot_low_rc. S1 carries 30 fF, OUT1
+       and OUT2 100 fF and FB1 and FB2 20 fF of estimate. The nulling
+       resistors are 7.0 kOhm in A1 and A2 and 8.0 kOhm in A3, and the
+       Miller capacitor of A1 and A2 is drawn 32 by 32 um (design note 20).
+     - phase_margin rows at ss_hot_low_rc: 60.48 deg worst (common-mode
+       loop, gain 10, vcm 0.8 V); bandwidth_g100 176.0 kHz at ss_hot (CI
+       run on commit 8f0fceb).
+       The case is read with the wire loads in place; without the nulling
+       change the same bench reads 54.69 deg.
+   * - 46
+     - serious
+     - EN rising drew 7.06 mA peak at tt and 8.69 mA at ff_hot, and VBN
+       reached 1.12 V against 0.60 V.
+     - The reference cascode MNC0 is on VBNC, so IBIAS has its path the
+       moment it flows (design note 21). The PMOS clamps take EN from a
+       second inverter (section 8, F2).
+     - wake_peak_current and wake_vbn_overshoot rows: at most 0.462 mA
+       and 2.9 mV at every corner, and the same within 0.459 mA and 3.1 mV
+       for power-up and late IBIAS (CI run on commit 8f0fceb). The planted
+       fault reference_cascode_on_vbtc (MNC0 drawn on VBTC) reads 4.24 to
+       8.80 mA and fails the row.
+   * - 47
+     - serious
+     - Supply current was quoted at IBIAS 10 uA only, without IBIAS itself.
+     - The supply bench also prints the current with IBIAS counted.
+     - supply bench at tt, ``--at ibias_ref=8e-6,10e-6,12e-6``: 362.5,
+       453.1 and 542.7 uA from VDD, 370.4, 463.0 and 554.6 uA with IBIAS
+       counted (README, pins; commit a57bf2f). The datasheet's table is open until the
+       datasheet is rewritten.
+   * - 48
+     - minor
+     - The VREF source-resistance figure and the VREF pin current were
+       wrong or missing in the datasheet.
+     - Open: the datasheet is rewritten in a later step.
+     - Open.
+   * - 49
+     - minor
+     - The shutdown output resistance is not stated.
+     - Open: the datasheet is rewritten in a later step.
+     - Open.
+   * - 50
+     - minor
+     - Two different tap-distance methods, one of which never sampled the
+       channel.
+     - layout/draw.tcl holds one measurement for every drawn cell (tap_reach):
+       every DIFF box of the flattened cell, channels included, against the
+       contacted TAP of its own kind in the same well, worst point printed.
+     - Each layout log: ota_stage1 7.31 um at (-22.58, 46.77), bias_bank
+       7.13 um at (55.21, 55.30), gain_select 6.25 um at (68.62, 93.50),
+       ota_stage2 and ota_stage2_a3 5.45 um; diff_network has no device
+       diffusion. Each script stops above 8 um, and the Makefile removes
+       the old GDS first, so a stopped script fails the build.
+   * - 51
+     - minor
+     - ABAB over BABA arrays cancel no x-y gradient.
+     - The new arrays are point-symmetric: the string snakes so that RSk
+       and RS(199-k) mirror about the centre, and the network's arms run
+       ABCD DCBA. Stage 1's pair, which was not redrawn, keeps its pattern.
+     - Open for stage 1; the layout scripts of the new cells.
+   * - 52
+     - minor
+     - Wells and metal reached the cell edges.
+     - Every n-well sits at least 0.65 um inside its cell edge (half of
+       nwell.2a, 1.27 um), and stage 1's input tracks end at the outermost
+       pair unit.
+     - DRC of each cell's own configuration; the input_balance row of
+       ota_stage1 reads 0.030 fF. The LEF and the ina configuration's DRC
+       belong to the top level, which is not drawn yet.
+   * - 53
+     - minor
+     - The RANGE buffer's 2/0.15 um pfet leaked 95 nA at ff_hot.
+     - Every logic pfet is 2/0.5 um (RANGE buffer, both EN inverters).
+     - shutdown_current at both RANGE levels: 1.07 nA at ff_hot, 0.15 nA
+       at tt.
+   * - 54
+     - minor
+     - The README and datasheet disagreed on the ADC switch, the held-sample
+       gain error, the IBIAS shutdown figure and the bias lines, and no EN
+       or RANGE logic levels were given.
+     - Open: the datasheet is rewritten in a later step, from one run.
+     - Open.
+
+8. Review of the start-up change
+--------------------------------
+
+The change of case 46 (MNC0 on VBNC, the logic pfets at L = 0.5 um) was
+sent before it was built to one reviewer with no part in it, with the
+specification and the change alone. Its decks ran the schematic bank at
+the five corners through EN edges of 1 ns and 100 us at IBIAS 8, 10 and 12
+uA, IBIAS arriving late, EN toggled for 0.5 to 5 us, power-up over 10 us
+and 1 ms and IBIAS ramps, and it found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by, figure
+   * - F1
+     - medium
+     - With MNC0 on VBNC the reference's V_DS follows VBNC less V_GS,
+       while the tails' cascodes stay on VBTC: tail against reference
+       -2.92 to +4.74 % over the corners and IBIAS +-20 % (within 0.18 %
+       before). At IBIAS 8 uA the bank bench reads 4.65 % at
+       ss_hot_low_rc.
+     - Not removed. The same cascode on both sides now holds for the sinks
+       of the PMOS references instead of the tails, so the mismatch moved
+       from the PMOS side (5.09 % at the same crossing before) to the NMOS
+       side. Moving the tails onto VBNC too matched them within 0.29 %
+       but left the tail unit 6 mV of margin at ss_hot_low_rc, 8 uA. The
+       amplifier rows move by under 1 %.
+     - bias_bank row unit_current: 2.49 % worst at 10 uA (ss_cold,
+       extracted); 4.56 % at ss_hot_low_rc, 8 uA, in the pending list.
+   * - F2
+     - low
+     - On a slow EN edge the PMOS clamps, gated by raw EN, held VBP until
+       EN reached about 1.3 V: 18.7 us of wake-up at ff_hot, 8 uA, with a
+       100 us ramp, and 24.7 us with 200 us.
+     - MKP0 to MKP2 take EN from a second inverter after ENB (MBP, MBN),
+       so every clamp lets go at the same EN level.
+     - wake bench ``--at en_rise=100e-6 --at stop=200e-6``: 6.5 us at
+       ff_hot with IBIAS 8 uA (README, results; commit a57bf2f).
+   * - F3
+     - minor
+     - MEP is on with EN low, so its length never set the shutdown
+       current, and the longer MEP lowered EN's threshold from 0.87 to
+       0.71 V at tt.
+     - MEP keeps L = 0.5 um like every logic pfet, and MEN and the second
+       inverter's nfet are 1/0.5 um, which restores the strength ratio.
+     - The EN levels over the corners are open for the datasheet.
+   * - F4
+     - minor
+     - The offset bench's replica of MNC0 still took its gate from VBTC.
+     - The replica follows VBNC.
+     - Offset bench, sat_bank_mv.
+   * - F5
+     - minor
+     - MNL0's comment, design note 14 and the wake-up figure of the
+       README and datasheet were out of date.
+     - MNL0's comment and the README are updated; note 21 records the
+       reversal of note 14. The datasheet's wake-up figure is open.
+     - Reading the documents.
+
+Outside the change, the reviewer found the common-mode loop at 53.6 and
+52.2 deg at ss_hot_low_rc with IBIAS 8 uA on the earlier compensation. With
+the nulling resistors of case 45 and every leaf extracted the same crossing
+reads 55.23 deg, which stays in the pending list against the 58 deg target.
+
+9. Cases with nothing to report
 -------------------------------
 
 The 10 MOhm source resistance of IBIAS moves the bias by 1 to 2 %. A
@@ -545,3 +720,11 @@ arms, wake-up in 5.2 to 9.7 us, the S1 clamp's leakage of 4.4 pA (0.011 uV
 of offset), all six orders of powering VDD, IBIAS and EN, and the start-up
 of VBTC. EN held at mid-rail draws current through the inverter and leaves
 the clamps half on, so EN must be driven to the rails (datasheet, pins).
+
+The review of the start-up change found nothing to report in these cases:
+the peak supply current and VBN's overshoot through every EN edge, EN
+toggle, power-up and IBIAS ramp it ran (at most 0.548 mA and 2.72 mV), no
+zero-current or latched state, the shutdown current with RANGE high and low
+(1.07 nA at ff_hot), the RANGE buffer's delay with the longer pfets (0.75
+to 1.61 ns) and the function row (0.36 % worst). It ran no extracted
+layout, no CMRR or noise row, and no ff_cold on the amplifier.

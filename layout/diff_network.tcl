@@ -267,11 +267,13 @@ note [unit_x 2.5] [dict get $track_y VREF] "arm ends"
 foreach net {IN1 IN2 VREF OUT} {
   set y [dict get $track_y $net]
   pin $net m3 0 [expr {$y - $track_w / 2}] 0.5 [expr {$y + $track_w / 2}]
+  note 0.25 $y $net
 }
 foreach net {SUMN SUMP} {
   set y [dict get $track_y $net]
   pin $net m3 [expr {$cell_right - 0.5}] [expr {$y - $track_w / 2}] \
       $cell_right [expr {$y + $track_w / 2}]
+  note [expr {$cell_right - 0.25}] $y $net
 }
 pin VSS m1 $left $low [expr {$left + 1.0}] [expr {$low + $ring_w}]
 

@@ -683,8 +683,8 @@ reference's} -40 570 0 1 0.2 0.2 {layer=14}
 T {unit as RN0} -40 630 0 1 0.2 0.2 {layer=14}
 T {tail cascode unit, on VBNC so
 IBIAS never waits for VBTC} -10 790 0 1 0.2 0.2 {layer=14}
-T {unit 5 uA, V_DS equal to the tail
-units'} -10 900 0 1 0.2 0.2 {layer=14}
+T {unit 5 uA, V_DS that of the sinks
+under VBNC} -10 900 0 1 0.2 0.2 {layer=14}
 T {op-amp source unit, VBP 0.3 V at
 ss_cold} 390 100 0 0 0.2 0.2 {layer=14}
 T {same cascode as the op-amp,

@@ -26,7 +26,7 @@ fet MSW pfet_01v8_lvt IBS ENB IBIAS IBIAS 30 2 "32 mV drop at ss_cold, 8 nA off 
 chain RI 1 IBS VBNC "pin isolation, filters pad noise off VBNC"
 chain RN 2 VBNC VBN "14k, 0.14 V puts the sinks' V_DS near the reference's" 14
 fet {MNC0[1:0]} nfet_01v8 VBN VBNC NX0 VSS 20 1 "tail cascode unit, on VBNC so IBIAS never waits for VBTC"
-fet {MNL0[1:0]} nfet_01v8 NX0 VBN VSS VSS 20 2 "unit 5 uA, V_DS equal to the tail units'"
+fet {MNL0[1:0]} nfet_01v8 NX0 VBN VSS VSS 20 2 "unit 5 uA, V_DS that of the sinks under VBNC"
 
 # NMOS sink for the PMOS reference
 fet MNC1 nfet_01v8 VBP VBNC NX1 VSS 20 1 "unit cascode, on VBNC so VBP never waits for VBTC"
