@@ -63,6 +63,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	  ../../layout/$*.tcl </dev/null >$*.log 2>&1
 	@test -s $@
 
+build/layout/ota_stage2.gds build/layout/ota_stage2_a3.gds: layout/stage2_devices.tcl
+
 MODEL_RUNS     := build/signoff/ina.sim.model/spec/model
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 

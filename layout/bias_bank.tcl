@@ -16,12 +16,6 @@ box 0 0 0 0
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-set notes {}
-
-proc note {x y text} {
-  lappend ::notes [format "%.1f %.1f %s" $x $y $text]
-}
-
 # m2 track from x1 to x2 at y, 0.3 um wide
 proc track {x1 x2 y} {
   rect m2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.15}] \
@@ -779,19 +773,7 @@ port_label IBIAS m1 [expr {[lindex $msw_taps 1] - 0.03}] 30.0 $cell_right 31.0
 # ---------------------------------------------------------------------------
 # Checks and output
 # ---------------------------------------------------------------------------
-# A Tcl error would end this script but not Magic, which then exits 0 and
-# leaves an older GDS in place, so a failed check exits 1 itself.
-
-set distance [tap_reach bias_bank]
-if {$distance > 8.0} {
-  puts stderr [format "bias_bank device-to-tap distance %.2f um exceeds 8 um" $distance]
-  exit 1
-}
 
 note 42.2 10.0 "spines"
-set file [open bias_bank.notes w]
-puts $file [join $notes "\n"]
-close $file
-
-write_cell bias_bank
+finish_cell bias_bank
 quit -noprompt

@@ -13,12 +13,6 @@ cellname create diff_network
 load diff_network
 box 0 0 0 0
 
-set notes {}
-
-proc note {x y text} {
-  lappend ::notes [format "%.1f %.1f %s" $x $y $text]
-}
-
 # ---------------------------------------------------------------------------
 # Floorplan (um)
 # ---------------------------------------------------------------------------
@@ -281,11 +275,5 @@ pin VSS m1 $left $low [expr {$left + 1.0}] [expr {$low + $ring_w}]
 # Output
 # ---------------------------------------------------------------------------
 
-tap_reach diff_network
-
-set file [open diff_network.notes w]
-puts $file [join $notes "\n"]
-close $file
-
-write_cell diff_network
+finish_cell diff_network
 quit -noprompt

@@ -48,6 +48,22 @@ proc tap_box {x1 y1 x2 y2} {
   sky130::mcon_draw
 }
 
+# Contacted n-tap in the box, drawn as sky130::subconn_draw draws a p-tap,
+# with mcon and metal1.
+proc ntap_box {x1 y1 x2 y2} {
+  box [um $x1] [um $y1] [um $x2] [um $y2]
+  paint nsc
+  if {$x2 - $x1 > $y2 - $y1} {
+    rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    rect nsd [expr {$x1 - 0.12}] $y1 [expr {$x2 + 0.12}] $y2
+  } else {
+    rect li $x1 [expr {$y1 - 0.08}] $x2 [expr {$y2 + 0.08}]
+    rect nsd $x1 [expr {$y1 - 0.12}] $x2 [expr {$y2 + 0.12}]
+  }
+  box [um $x1] [um $y1] [um $x2] [um $y2]
+  sky130::mcon_draw
+}
+
 # ---------------------------------------------------------------------------
 # Labels
 # ---------------------------------------------------------------------------
@@ -241,8 +257,15 @@ proc tap_reach {cell} {
 }
 
 # ---------------------------------------------------------------------------
-# Output
+# Notes and output
 # ---------------------------------------------------------------------------
+
+# "X_UM Y_UM TEXT" lines for the annotated picture of tools/layout_png.py
+set notes {}
+
+proc note {x y text} {
+  lappend ::notes [format "%.2f %.2f %s" $x $y $text]
+}
 
 # GDS first, then the Magic views, which `save` would rename
 proc write_cell {cell} {
@@ -252,4 +275,18 @@ proc write_cell {cell} {
   gds write $cell
   catch {cellname delete (UNNAMED)}
   writeall force
+}
+
+# A Tcl error would end the script but not Magic, which then exits 0, so a
+# failed check exits 1 itself.
+proc finish_cell {cell} {
+  set distance [tap_reach $cell]
+  if {$distance > 8.0} {
+    puts stderr [format "%s device-to-tap distance %.2f um exceeds 8 um" $cell $distance]
+    exit 1
+  }
+  set file [open $cell.notes w]
+  puts $file [join $::notes "\n"]
+  close $file
+  write_cell $cell
 }

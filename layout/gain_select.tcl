@@ -4,7 +4,7 @@
 
 units internal
 drc off
-source ../../layout/draw.tcl
+source [file join [file dirname [info script]] draw.tcl]
 
 # Start from a fresh cell, so that an old gain_select.mag in the build folder
 # is never read in underneath the new drawing.
@@ -12,12 +12,7 @@ cellname create gain_select
 load gain_select
 box 0 0 0 0
 
-set notes {}
 set pins  {}
-
-proc note {x y text} {
-  lappend ::notes [format "%.1f %.1f %s" $x $y $text]
-}
 
 # ---------------------------------------------------------------------------
 # Floorplan (um)
@@ -236,21 +231,6 @@ proc gate_bar {name y} {
   rect m1 [fet_get $name pad_left] [expr {min($y, $y1)}] [fet_get $name pad_right] [expr {max($y, $y2)}]
 }
 
-# Contacted n-tap in the box, drawn as sky130::subconn_draw draws a p-tap,
-# with mcon and metal1. draw.tcl has p-taps only.
-proc ntap_box {x1 y1 x2 y2} {
-  box [um $x1] [um $y1] [um $x2] [um $y2]
-  paint nsc
-  if {$x2 - $x1 > $y2 - $y1} {
-    rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
-    rect nsd [expr {$x1 - 0.12}] $y1 [expr {$x2 + 0.12}] $y2
-  } else {
-    rect li $x1 [expr {$y1 - 0.08}] $x2 [expr {$y2 + 0.08}]
-    rect nsd $x1 [expr {$y1 - 0.12}] $x2 [expr {$y2 + 0.12}]
-  }
-  box [um $x1] [um $y1] [um $x2] [um $y2]
-  sky130::mcon_draw
-}
 
 # ---------------------------------------------------------------------------
 # Transmission gates
@@ -451,14 +431,5 @@ foreach net {VDD VSS OUT1 OUT2 FB1 FB2 RANGE} {
 # Checks and output
 # ---------------------------------------------------------------------------
 
-set reach [tap_reach gain_select]
-if {$reach > 8.0} {
-  error [format "gain_select: device-to-tap distance %.2f um exceeds 8 um" $reach]
-}
-
-set file [open gain_select.notes w]
-puts $file [join $notes "\n"]
-close $file
-
-write_cell gain_select
+finish_cell gain_select
 quit -noprompt

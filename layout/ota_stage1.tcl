@@ -32,13 +32,6 @@ proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 
-set notes {}
-
-proc note {x y text} {
-    global notes
-    lappend notes [format "%.2f %.2f %s" $x $y $text]
-}
-
 # ---------------------------------------------------------------------------
 # Device cells
 # ---------------------------------------------------------------------------
@@ -621,18 +614,5 @@ note [expr {-$source_half + $tap_w / 2}] $middle "taps"
 # ---------------------------------------------------------------------------
 # Checks and output
 # ---------------------------------------------------------------------------
-# A Tcl error would end this script but not Magic, which then exits 0 and
-# leaves an older GDS in place, so a failed check exits 1 itself.
-
-set distance [tap_reach ota_stage1]
-if {$distance > 8.0} {
-    puts stderr [format "ota_stage1 device-to-tap distance %.2f um exceeds 8 um" $distance]
-    exit 1
-}
-
-set file [open ota_stage1.notes w]
-puts $file [join $notes \n]
-close $file
-
-write_cell ota_stage1
+finish_cell ota_stage1
 quit -noprompt

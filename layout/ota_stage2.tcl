@@ -4,19 +4,13 @@
 
 units internal
 drc off
-source ../../layout/draw.tcl
+source [file join [file dirname [info script]] draw.tcl]
 
 # Start from a fresh cell, so that an old ota_stage2.mag in the build folder
 # is never read in underneath the new drawing.
 cellname create ota_stage2
 load ota_stage2
 box 0 0 0 0
-
-set notes {}
-
-proc note {x y text} {
-  lappend ::notes [format "%.1f %.1f %s" $x $y $text]
-}
 
 # ---------------------------------------------------------------------------
 # Floorplan (um)
@@ -77,67 +71,7 @@ set cell_h      [expr {$well_high + $edge_gap}]
 # Kit devices
 # ---------------------------------------------------------------------------
 
-# Places a single-finger device with its diffusion centred on x y and keeps
-# its strips, diffusion edges and gate pad. The generator's origin sits off
-# the diffusion centre by a step that depends on which gate contact is drawn.
-proc fet {name model x y w l top} {
-  box 0 0 0 0
-  set bottom [expr {1 - $top}]
-  set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-      w $w l $l nf 1 m 1 guard 0 topc $top botc $bottom]
-  set n    [string match nfet* $model]
-  set step [expr {$n ? 0.155 : 0.18}]
-  set gap  [expr {$n ? 0.16 : 0.205}]
-  getcell $cell child 0 0 parent [um $x] [um [expr {$y + ($top - $bottom) * $step}]]
-
-  set half [expr {$l / 2.0 + 0.145}]
-  set low  [expr {$y - $w / 2.0}]
-  set high [expr {$y + $w / 2.0}]
-  if {$top} {
-    set pad [list [expr {$high + $gap}] [expr {$high + $gap + 0.23}]]
-  } else {
-    set pad [list [expr {$low - $gap - 0.23}] [expr {$low - $gap}]]
-  }
-  set ::fets($name) [dict create x $x low $low high $high pad $pad \
-      strips [list [expr {$x - $half}] [expr {$x + $half}]]]
-}
-
-proc fet_get {name key} {
-  return [dict get $::fets($name) $key]
-}
-
-proc strip {name index} {
-  return [lindex [fet_get $name strips] $index]
-}
-
-# Alternate units are mirrored, so that drain strips face drain strips and
-# source strips face source strips.
-proc source_of {k} {
-  return [expr {$k % 2}]
-}
-
-# m1 strip of a device stretched from its diffusion to y
-proc stretch {name index y} {
-  set x [strip $name $index]
-  set edge [expr {$y > [fet_get $name high] ? [fet_get $name high] - 0.3 : [fet_get $name low] + 0.3}]
-  rect m1 [expr {$x - 0.115}] [expr {min($y, $edge)}] [expr {$x + 0.115}] [expr {max($y, $edge)}]
-}
-
-# Contacted n-tap in the box, drawn as sky130::subconn_draw draws a p-tap,
-# with mcon and metal1. draw.tcl has p-taps only.
-proc ntap_box {x1 y1 x2 y2} {
-  box [um $x1] [um $y1] [um $x2] [um $y2]
-  paint nsc
-  if {$x2 - $x1 > $y2 - $y1} {
-    rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
-    rect nsd [expr {$x1 - 0.12}] $y1 [expr {$x2 + 0.12}] $y2
-  } else {
-    rect li $x1 [expr {$y1 - 0.08}] $x2 [expr {$y2 + 0.08}]
-    rect nsd $x1 [expr {$y1 - 0.12}] $x2 [expr {$y2 + 0.12}]
-  }
-  box [um $x1] [um $y1] [um $x2] [um $y2]
-  sky130::mcon_draw
-}
+source [file join [file dirname [info script]] stage2_devices.tcl]
 
 # ---------------------------------------------------------------------------
 # Miller capacitor
@@ -320,14 +254,5 @@ note 0.3 $vbp2_y "VBP2"
 # Checks and output
 # ---------------------------------------------------------------------------
 
-set reach [tap_reach ota_stage2]
-if {$reach > 8.0} {
-  error [format "ota_stage2: device-to-tap distance %.2f um exceeds 8 um" $reach]
-}
-
-set file [open ota_stage2.notes w]
-puts $file [join $notes "\n"]
-close $file
-
-write_cell ota_stage2
+finish_cell ota_stage2
 quit -noprompt

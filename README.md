@@ -87,8 +87,8 @@ The pins of ina are listed in the table below.
 
 The figures below come from `.ci/run` on a fresh clone of commit 8f0fceb
 with an empty HOME (SIGNOFF PASS on ina and on the six cell
-configurations). Later commits change documents, comments and the pending
-list only. Every leaf is simulated from its extracted layout (capacitance
+configurations). Later commits change documents, comments, the pending
+list and the layout scripts' shared procedures, not the drawn geometry. Every leaf is simulated from its extracted layout (capacitance
 only), and the wires between the cells carry the estimates of section 1,
 so the rows of ina no longer say "on the schematic". Only the two model
 rows involve the model; they hold the signed error of its -3 dB bandwidth,
