@@ -525,6 +525,10 @@ configuration or by the build log.
   estimate. The Miller capacitor of A1 and A2 is now 32 by 32 um, which
   gives 176.0 kHz and 60.48 deg for the worst loop (stability and
   bandwidth benches, commit 8f0fceb).
+- ota_stage2's OUT came out at 52.6 fF of wiring against its 20 fF
+  estimate, more than twice, and FB1 and FB2 at 37 fF against 20 fF. The
+  rows that they move (bandwidth, stability, function, gain) were rerun
+  with every cell extracted, in the CI run on commit 8f0fceb.
 - The bank bench's NMOS unit was one 20 um device while the drawn tail
   units are two 10 um fingers, which added 1.3 % to the unit error and
   took the extracted bank to 3.42 % at ss_hot_low_rc. The bench unit is now

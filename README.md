@@ -142,7 +142,11 @@ ss_cold and ff_hot, and with a 100 us EN ramp 3.2 to 7.3 us from EN's
 midpoint at 8 and 10 uA, with the peak supply current at most 0.55 mA and
 VBN at most 3 mV above its settled level in every case (`signoff sim
 signoff/ina.toml wake --at ibias_ref=8e-6,12e-6`, and `--at
-en_rise=100e-6 --at stop=200e-6`, commit a57bf2f).
+en_rise=100e-6 --at stop=200e-6`, commit a57bf2f). With EN high before
+IBIAS arrives, the startup bench at 8 and 12 uA reads a peak of at most
+0.548 mA, VBN at most 2.4 mV above its settled level and the output settled
+within 0.54 % at the same corners (`signoff sim signoff/ina.toml startup
+--at ibias_ref=8e-6,12e-6`, commit fc2cb54).
 
 The drawn cells are listed below, from their own configurations in the same
 run.
