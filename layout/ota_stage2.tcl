@@ -174,53 +174,9 @@ note $z_x [expr {$cap_top - 1.0}] "Z strap"
 set p_first  [expr {$cell_w / 2 - $p_span / 2 + 0.79}]
 set p_y      [expr {($p_low + $p_high) / 2}]
 set last     [expr {$p_count + 1}]
-for {set k 0} {$k <= $last} {incr k} {
-  fet MP$k pfet_01v8 [expr {$p_first + $k * $p_pitch}] $p_y 10 1 1
-}
-
-# ring
 set ring_left  [expr {$p_first - 0.79 - $tap_space - $tap_w}]
-set ring_right [expr {[fet_get MP$last x] + 0.79 + $tap_space}]
-ntap_box $ring_left $ptap_low [expr {$ring_right + $tap_w}] [expr {$ptap_low + $tap_w}]
-ntap_box $ring_left $ptap_high [expr {$ring_right + $tap_w}] [expr {$ptap_high + $tap_w}]
-foreach x [list $ring_left $ring_right] {
-  ntap_box $x $ptap_low [expr {$x + $tap_w}] [expr {$ptap_high + $tap_w}]
-}
-rect nwell [expr {$ring_left - $well_tap}] $well_low \
-    [expr {$ring_right + $tap_w + $well_tap}] $well_high
-
-# sources, and the dummies tied whole to VDD
-for {set k 1} {$k <= $p_count} {incr k} {
-  stretch MP$k [expr {1 - [source_of $k]}] [expr {$ptap_low + 0.1}]
-}
-foreach k [list 0 $last] {
-  stretch MP$k 0 [expr {$ptap_low + 0.1}]
-  stretch MP$k 1 [expr {$ptap_low + 0.1}]
-  set x [fet_get MP$k x]
-  lassign [fet_get MP$k pad] y1 y2
-  rect m1 [expr {$x - 0.76}] [expr {$p_high - 0.3}] [expr {$x + 0.76}] $y2
-}
-
-# VBP2 bar over the unit gate pads
-lassign [fet_get MP1 pad] y1 y2
-set vbp2_y [expr {($y1 + $y2) / 2}]
-rect m1 [expr {[fet_get MP1 x] - 0.48}] $y1 [expr {[fet_get MP$p_count x] + 0.48}] $y2
-via1 [fet_get MP1 x] $vbp2_y
-
-# OUT track over the drains, riser at the right end down onto the frame
-set out_p_y   [expr {$p_y + 0.5}]
-set out_x     [expr {$cell_w - 1.6}]
-for {set k 1} {$k <= $p_count} {incr k} {
-  via1 [strip MP$k [source_of $k]] $out_p_y
-}
-rect m2 [expr {[strip MP1 1] - 0.2}] [expr {$out_p_y - $track_w / 2}] \
-    [expr {$out_x + 0.2}] [expr {$out_p_y + $track_w / 2}]
-via2 $out_x $out_p_y
-rect m3 [expr {$out_x - $riser_w / 2}] [expr {$cap_top - 0.5}] \
-    [expr {$out_x + $riser_w / 2}] [expr {$out_p_y + 0.2}]
-
-# VDD rail over the upper strip, out to both edges
-rect m1 0 [expr {$ptap_high - 0.03}] $cell_w $cell_h
+set ring_right [expr {$p_first + $last * $p_pitch + 0.79 + $tap_space}]
+pmos_row
 
 note [expr {$cell_w / 2}] $p_y "MP units"
 note [fet_get MP0 x] [expr {$p_y - 3.0}] "dummy"
@@ -230,25 +186,8 @@ note [expr {$ring_left + 0.1}] [expr {$p_y + 3.0}] "n-well ring"
 # ---------------------------------------------------------------------------
 # Pins
 # ---------------------------------------------------------------------------
-# Created in the schematic's port order. S1, ENB and VBP2 enter at the left
-# edge on metal2, OUT leaves at the right edge on the bottom plate.
 
-set s1_via  [expr {[strip MK 1] + 0.05}]
-via1 $s1_via $s1_y
-
-pin VDD  m1 0 [expr {$cell_h - 0.8}] 1.0 $cell_h
-pin VSS  m1 0 [expr {$band_y}] [expr {$column_x + 0.2}] [expr {$band_y + 0.4}]
-pin ENB  m2 0 [expr {$enb_y - $track_w / 2}] [expr {$mk_x + 0.18}] [expr {$enb_y + $track_w / 2}]
-pin S1   m2 0 [expr {$s1_y - $track_w / 2}] [expr {$s1_via + 0.18}] [expr {$s1_y + $track_w / 2}]
-pin OUT  m3 [expr {$cell_w - 0.5}] [expr {$cap_y - 1.0}] $cell_w [expr {$cap_y + 1.0}]
-pin VBP2 m2 0 [expr {$vbp2_y - $track_w / 2}] [expr {[fet_get MP1 x] + 0.18}] [expr {$vbp2_y + $track_w / 2}]
-
-note 0.5 [expr {$cell_h - 0.4}] "VDD"
-note 0.3 [expr {$band_y + 0.2}] "VSS"
-note 0.3 $enb_y "ENB"
-note 0.3 $s1_y "S1"
-note [expr {$cell_w - 0.3}] $cap_y "OUT"
-note 0.3 $vbp2_y "VBP2"
+stage2_pins
 
 # ---------------------------------------------------------------------------
 # Checks and output
