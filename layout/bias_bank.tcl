@@ -68,17 +68,10 @@ proc port_label {name layer x1 y1 x2 y2} {
 # Kit transistors
 # ---------------------------------------------------------------------------
 
-# Places a device with its diffusion centred on x y. The generator's w is
-# per finger, and its origin sits off the diffusion centre by a step that
-# depends on which gate contacts are drawn.
+# Places a device with its diffusion centred on x y and returns its strips,
+# diffusion edges and gate pad row.
 proc fet {model x y w l nf top bottom} {
-  box 0 0 0 0
-  set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-      w $w l $l nf $nf m 1 guard 0 topc $top botc $bottom]
-  set n    [string match nfet* $model]
-  set step [expr {$n ? 0.155 : 0.18}]
-  set gap  [expr {$n ? 0.16 : 0.205}]
-  getcell $cell child 0 0 parent [um $x] [um [expr {$y + ($top - $bottom) * $step}]]
+  set pad_y [place_fet $model $x $y $w $l $nf $top $bottom]
 
   set pitch [expr {$l + 0.29}]
   set strips {}
@@ -88,11 +81,6 @@ proc fet {model x y w l nf top bottom} {
   set pad  [expr {max(($pitch - 0.33) / 2, 0.145)}]
   set low  [expr {$y - $w / 2.0}]
   set high [expr {$y + $w / 2.0}]
-  if {$top} {
-    set pad_y [list [expr {$high + $gap}] [expr {$high + $gap + 0.23}]]
-  } else {
-    set pad_y [list [expr {$low - $gap - 0.23}] [expr {$low - $gap}]]
-  }
   return [dict create x $x strips $strips low $low high $high \
       gate_left  [expr {min([lindex $strips 0] + $pitch / 2, $x) - $pad}] \
       gate_right [expr {max([lindex $strips end] - $pitch / 2, $x) + $pad}] \

@@ -41,6 +41,27 @@ proc via3 {x y} {
   via sky130::via3_draw 0.16 $x $y
 }
 
+# Kit fet with its diffusion centred on x y. The generator's w is per finger,
+# and its origin sits off the diffusion centre by a step that depends on
+# which gate contacts are drawn. Returns the y span of the gate pad row, on
+# top where topc is drawn.
+proc place_fet {model x y w l nf top bottom} {
+  box 0 0 0 0
+  set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+      w $w l $l nf $nf m 1 guard 0 topc $top botc $bottom]
+  set n    [string match nfet* $model]
+  set step [expr {$n ? 0.155 : 0.18}]
+  set gap  [expr {$n ? 0.16 : 0.205}]
+  getcell $cell child 0 0 parent [um $x] [um [expr {$y + ($top - $bottom) * $step}]]
+
+  set low  [expr {$y - $w / 2.0}]
+  set high [expr {$y + $w / 2.0}]
+  if {$top} {
+    return [list [expr {$high + $gap}] [expr {$high + $gap + 0.23}]]
+  }
+  return [list [expr {$low - $gap - 0.23}] [expr {$low - $gap}]]
+}
+
 # contacted substrate or well tap in the box, with li and mcon
 proc tap_box {x1 y1 x2 y2} {
   box [um $x1] [um $y1] [um $x2] [um $y2]

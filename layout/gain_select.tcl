@@ -188,17 +188,9 @@ note [expr {$centre_x + $inner_x}] [row_y 2] "guard ring"
 # ---------------------------------------------------------------------------
 
 # Places a device with its diffusion centred on x y and keeps its strips,
-# diffusion edges and gate pad row. The generator's w is per finger, and
-# its origin sits off the diffusion centre by a step that depends on which
-# gate contacts are drawn.
+# diffusion edges and gate pad row.
 proc fet {name model x y w l nf top bottom} {
-  box 0 0 0 0
-  set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-      w $w l $l nf $nf m 1 guard 0 topc $top botc $bottom]
-  set n    [string match nfet* $model]
-  set step [expr {$n ? 0.155 : 0.18}]
-  set gap  [expr {$n ? 0.16 : 0.205}]
-  getcell $cell child 0 0 parent [um $x] [um [expr {$y + ($top - $bottom) * $step}]]
+  set pad [place_fet $model $x $y $w $l $nf $top $bottom]
 
   set pitch [expr {$l + 0.29}]
   set strips {}
@@ -207,11 +199,6 @@ proc fet {name model x y w l nf top bottom} {
   }
   set low  [expr {$y - $w / 2.0}]
   set high [expr {$y + $w / 2.0}]
-  if {$top} {
-    set pad [list [expr {$high + $gap}] [expr {$high + $gap + 0.23}]]
-  } else {
-    set pad [list [expr {$low - $gap - 0.23}] [expr {$low - $gap}]]
-  }
   set reach [expr {($nf - 1) * $pitch / 2 + max(0.17, $l - 0.16) / 2 + 0.06}]
   set ::fets($name) [dict create x $x strips $strips low $low high $high pad $pad \
       pad_left [expr {$x - $reach}] pad_right [expr {$x + $reach}]]

@@ -3,26 +3,13 @@
 # ---------------------------------------------------------------------------
 
 # Places a single-finger device with its diffusion centred on x y and keeps
-# its strips, diffusion edges and gate pad. The generator's origin sits off
-# the diffusion centre by a step that depends on which gate contact is drawn.
+# its strips, diffusion edges and gate pad, drawn on one side only.
 proc fet {name model x y w l top} {
-  box 0 0 0 0
-  set bottom [expr {1 - $top}]
-  set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-      w $w l $l nf 1 m 1 guard 0 topc $top botc $bottom]
-  set n    [string match nfet* $model]
-  set step [expr {$n ? 0.155 : 0.18}]
-  set gap  [expr {$n ? 0.16 : 0.205}]
-  getcell $cell child 0 0 parent [um $x] [um [expr {$y + ($top - $bottom) * $step}]]
+  set pad [place_fet $model $x $y $w $l 1 $top [expr {1 - $top}]]
 
   set half [expr {$l / 2.0 + 0.145}]
   set low  [expr {$y - $w / 2.0}]
   set high [expr {$y + $w / 2.0}]
-  if {$top} {
-    set pad [list [expr {$high + $gap}] [expr {$high + $gap + 0.23}]]
-  } else {
-    set pad [list [expr {$low - $gap - 0.23}] [expr {$low - $gap}]]
-  }
   set ::fets($name) [dict create x $x low $low high $high pad $pad \
       strips [list [expr {$x - $half}] [expr {$x + $half}]]]
 }
