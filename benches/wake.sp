@@ -42,11 +42,13 @@ meas tran settled when deviation=1m cross=last
 let wake_us = 1e6 * (settled - woke)
 print wake_us
 
-* peak supply current from EN's edge on, and VBN's peak over its final level
+* peak supply current over the run, and VBN's peak over its final level
+* The window starts before EN's midpoint, where a slow EN edge already
+* releases the clamps; with EN low the supply draws only leakage.
 let idd = -i(vdd)
-meas tran idd_peak max idd from=$&woke
+meas tran idd_peak max idd
 let peak_ma = 1e3 * idd_peak
-meas tran vbn_peak max v(xdut.vbn) from=$&woke
+meas tran vbn_peak max v(xdut.vbn)
 let vbn_mv = 1e3 * vbn_peak
 let vbn_over_mv = 1e3 * (vbn_peak - v(xdut.vbn)[last])
 print peak_ma vbn_mv vbn_over_mv
