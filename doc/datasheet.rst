@@ -79,7 +79,9 @@ The pins of the ina cell are listed in the table below.
      - bias reference, 10 uA +-20 % sunk into the IP. Over that range and
        the five corners the pin sits at 0.74 to 1.02 V (offset bench,
        ibias_pin_v), so the source needs that compliance. With EN low the
-       pin draws at most 10 nA.
+       pin draws at most 10 nA at the five corners of section 3, with IBIAS
+       from the benches' PMOS mirror. It draws more at the skewed fs
+       corner, hot, where it exceeds 10 nA, and more as the pin nears VDD.
    * - OUT
      - output
      - VREF + G (INP - INN), full scale +-0.5 V. Undriven with EN low: the
@@ -216,7 +218,7 @@ and wake-up rows.
      - nA
      - every leaf extracted
    * - IBIAS pin current in shutdown
-     - EN low
+     - EN low, IBIAS from the benches' PMOS mirror with 10 MOhm to ground
      - 
      - 0.028
      - 8.25

@@ -123,7 +123,7 @@ distance from its limit.
 | startup_peak_current (project row) | 0.457 mA | at most 1 mA | 54 % | ff_hot |
 | startup_vbn_overshoot (project row) | 2.4 mV | at most 100 mV | 98 % | ss_hot_low_rc |
 | shutdown_current (project row) | 1.07 nA, RANGE low and high | at most 1000 nA | 99.9 % | ff_hot |
-| ibias_off (project row) | 8.25 nA | at most 10 nA | 18 % | ff_hot |
+| ibias_off (project row) | 8.25 nA | at most 10 nA | 18 % | ff_hot, IBIAS from the benches' PMOS mirror with 10 MOhm to ground |
 | wake_time (project row) | 14.5 us | at most 20 us | 27 % | ss_cold |
 | wake_peak_current (project row) | 0.462 mA | at most 1 mA | 54 % | tt |
 | wake_vbn_overshoot (project row) | 2.9 mV | at most 100 mV | 97 % | tt |
@@ -134,7 +134,8 @@ k has the same seed at every corner, and extracting the four new leaves
 drew the samples anew (design note 23); the 300-sample figures are the
 better estimate (doc/records/offset_300.txt, commit 1241a76, the same
 circuit as 8f0fceb). With EN low the supply current is 0.18 to 1.07 nA at
-every corner and both RANGE levels, the IBIAS pin current at most 8.25 nA.
+every corner and both RANGE levels, the IBIAS pin current at most 8.25 nA
+when IBIAS comes from the benches' PMOS mirror with 10 MOhm to ground.
 After EN rises the supply never draws more than its settled current, and
 OUT is within 1 mV of its final value in 12.0 to 14.5 us. The wake bench
 at IBIAS 8 and 12 uA reads 14.5 to 17.1 us and 10.3 to 12.9 us at tt,
